@@ -1,0 +1,61 @@
+* bias: start-up of the tail bias with the real sequencer driving charge
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
+rclk clks clka 200
+xclk clk clka vdrv 0 sg13g2_buf_1
+ven ens 0 pwl(0 0 1n 0 1.06n {vdd})
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+
+iib 0 ibias 100u
+vvt vts 0 0.55
+rvt vts vtune 1k
+cvt vtune 0 1p
+vb0 b0s 0 0
+rb0 b0s band0 1k
+vb1 b1s 0 0
+rb1 b1s band1 1k
+
+xcore c1p c1n b1p b1n e1 vt1 c2p c2n b2p b2n e2 vt2
++ c3p c3n b3p b3n e3 vt3 c4p c4n b4p b4n e4 vt4 0 tutqo_core
+xtank c1p c1n b1p b1n vt1 c2p c2n b2p b2n vt2
++ c3p c3n b3p b3n vt3 c4p c4n b4p b4n vt4 vbb vtune band0 band1 0 tutqo_tank
+xcoil c1p c1n c2p c2n c3p c3n c4p c4n vdd 0 coil
+xbias vdd 0 en charge ibias det dref vtrip vbb vbn t1 t2 t3 t4 tutqo_bias
+xdet vdd 0 c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
+xcmp vdd 0 en charge det vtrip vbn ready tutqo_cmp
+xseq clk en ready charge buf_en vdd 0 tutqo_seq
+
+* ammeters in the tails
+va1 e1 t1 0
+va2 e2 t2 0
+va3 e3 t3 0
+va4 e4 t4 0
+
+.control
+save i(va1) i(va2) i(va3) i(va4) v(en) v(charge)
+tran 2p 12n 0 5p
+meas tran ten when v(en)=0.6 rise=1
+meas tran tcharge when v(charge)=0.6 fall=1
+let from = tcharge - 1e-9
+let last = 0
+foreach k 1 2 3 4
+  let ik = i(va$k)
+  meas tran final avg ik from=$&from to=$&tcharge
+  let late = (abs(ik - final) > 0.05*abs(final)) * (time < tcharge) * time
+  let tk = vecmax(late)
+  if tk > last
+    let last = tk
+  end
+  let final_ma = final*1e3
+  echo "tail${k}_ma = $&final_ma"
+end
+let start_ns = (last - ten)*1e9
+let charge_ns = (tcharge - ten)*1e9
+echo "start_ns = $&start_ns"
+echo "charge_ns = $&charge_ns"
+.endc
+.end

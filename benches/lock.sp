@@ -1,0 +1,53 @@
+* lock: start from power-down, kick with core 3 anti-phase, settle in phase
+.include spice/tutqo.spice
+.include benches/divider_load.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vload vload 0 1.08
+
+vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
+rclk clks clka 200
+xclk clk clka vdrv 0 sg13g2_buf_1
+ven ens 0 pwl(0 0 1n 0 1.06n {vdd})
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+
+* lowest band, lowest tuning voltage
+iib 0 ibias 100u
+vvt vts 0 0.2
+rvt vts vtune 1k
+cvt vtune 0 1p
+vb0 b0s 0 {vdd}
+rb0 b0s band0 1k
+vb1 b1s 0 {vdd}
+rb1 b1s band1 1k
+
+xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
++ c1p c1n c2p c2n c3p c3n c4p c4n tutqo
+xload outp outn vload 0 divider_load
+
+* kick at 6 ns, once the tails have settled and while charge is still high
+* unequal currents into the four ports, core 3 anti-phase
+vkick kick 0 pwl(0 0 6n 0 6.005n 1 6.025n 1 6.03n 0)
+gk1 c1n c1p kick 0 2.0m
+gk2 c2n c2p kick 0 1.5m
+gk3 c3p c3n kick 0 1.8m
+gk4 c4n c4p kick 0 1.1m
+
+.control
+save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(kick)
+tran 1p 26n 0 1.5p
+let d1 = v(c1p)-v(c1n)
+let d2 = v(c2p)-v(c2n)
+let d3 = v(c3p)-v(c3n)
+let d4 = v(c4p)-v(c4n)
+let en = v(en)
+let ready = v(ready)
+let kick = v(kick)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata lock.dat d1 d2 d3 d4 en ready kick
+.endc
+.end

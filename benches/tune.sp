@@ -1,0 +1,97 @@
+* tune: frequency of every coarse band at both ends of the tuning range
+.include spice/tutqo.spice
+.include benches/divider_load.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vload vload 0 1.08
+
+* no sequencer, so charge and buf_en come from the bench
+ven ens 0 pwl(0 0 0.5n 0 0.56n {vdd})
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+vch chs 0 pwl(0 {vdd} 4n {vdd} 4.06n 0)
+rch chs cha 200
+xch charge cha vdrv 0 sg13g2_buf_1
+vbe bes 0 pwl(0 0 0.5n 0 0.56n {vdd})
+rbe bes bea 200
+xbe buf_en bea vdrv 0 sg13g2_buf_1
+
+.param code0=0 code1=0 vt=0.2
+iib 0 ibias 100u
+vvt vts 0 {vt}
+rvt vts vtune 1k
+cvt vtune 0 1p
+vb0 b0s 0 {code0*vdd}
+rb0 b0s band0 1k
+vb1 b1s 0 {code1*vdd}
+rb1 b1s band1 1k
+
+xdut vdd 0 en charge buf_en ibias vtune band0 band1 outp outn ready
++ c1p c1n c2p c2n c3p c3n c4p c4n tutqo_analog
+xload outp outn vload 0 divider_load
+
+* in-phase kick, so every point starts at once
+vkick kick 0 pwl(0 0 2n 0 2.005n 1 2.025n 1 2.03n 0)
+gk1 c1n c1p kick 0 2m
+gk2 c2n c2p kick 0 2m
+gk3 c3n c3p kick 0 2m
+gk4 c4n c4p kick 0 2m
+
+.control
+save v(c1p) v(c1n) v(outp) v(outn)
+foreach code 0 1 2 3
+  foreach vt 0.2 0.9
+    if $code = 1 | $code = 3
+      alterparam code0 = 1
+    else
+      alterparam code0 = 0
+    end
+    if $code > 1
+      alterparam code1 = 1
+    else
+      alterparam code1 = 0
+    end
+    alterparam vt = $vt
+    reset
+    tran 1p 11n 0 2p
+    let dd = v(c1p)-v(c1n)
+    meas tran ta when dd=0 rise=1 from=9n
+    meas tran tb when dd=0 rise=19 from=9n
+    let f = 18/(tb-ta)/1e9
+    let dout = v(outp)-v(outn)
+    meas tran ohi max dout from=10n to=11n
+    meas tran olo min dout from=10n to=11n
+    let vpp = ohi-olo
+    echo "f_code${code}_vt${vt}_ghz = $&f"
+    echo "vpp_code${code}_vt${vt} = $&vpp"
+    set f${code}_$vt = "$&f"
+    set vpp${code}_$vt = "$&vpp"
+  end
+end
+let out_vpp = $vpp0_0.2
+foreach point 0_0.9 1_0.2 1_0.9 2_0.2 2_0.9 3_0.2 3_0.9
+  let x = $vpp{$point}
+  if x < out_vpp
+    let out_vpp = x
+  end
+end
+let fmin_ghz = $f3_0.2
+let fmax_ghz = $f0_0.9
+let o01 = $f1_0.9 - $f0_0.2
+let o12 = $f2_0.9 - $f1_0.2
+let o23 = $f3_0.9 - $f2_0.2
+let overlap_mhz = o01
+if o12 < overlap_mhz
+  let overlap_mhz = o12
+end
+if o23 < overlap_mhz
+  let overlap_mhz = o23
+end
+let overlap_mhz = overlap_mhz*1e3
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_mhz = $&overlap_mhz"
+echo "out_vpp = $&out_vpp"
+.endc
+.end

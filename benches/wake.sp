@@ -1,0 +1,126 @@
+* wake: enable to ready from power-down, whole macro, start from noise
+.include spice/tutqo.spice
+.include benches/divider_load.spice
+
+* supplies: the macro, the bench drivers and the next stage apart
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vload vload 0 1.08
+
+* 500 mhz clock and enable through the kit's buffer
+vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
+rclk clks clka 200
+xclk clk clka vdrv 0 sg13g2_buf_1
+ven ens 0 pwl(0 0 1n 0 1.06n {vdd} 26n {vdd} 26.06n 0)
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+
+* bias current, tuning voltage and band code 0
+iib 0 ibias 100u
+vvt vts 0 dc 0.9 ac 1
+rvt vts vtune 1k
+cvt vtune 0 1p
+vb0 b0s 0 0
+rb0 b0s band0 1k
+vb1 b1s 0 0
+rb1 b1s band1 1k
+
+xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
++ c1p c1n c2p c2n c3p c3n c4p c4n tutqo
+xload outp outn vload 0 divider_load
+
+* start-up noise, white current across each port, seeded
+* sigma is set below from the tank's noise so the ports start near kT/C
+.param sig=1u
+in1 c1p c1n dc 0 trrandom(2 5p 0 {sig} 0)
+in2 c2p c2n dc 0 trrandom(2 5p 0 {sig} 0)
+in3 c3p c3n dc 0 trrandom(2 5p 0 {sig} 0)
+in4 c4p c4n dc 0 trrandom(2 5p 0 {sig} 0)
+
+.control
+* tank noise in power-down, 10 to 30 ghz
+noise v(c1p,c1n) vvt lin 201 10e9 30e9
+setplot noise2
+let vn2 = onoise_total^2
+* white current that gives the same tank voltage: s = 4 vn2 c / rp,
+* c = 0.86p and rp = 116 ohm from the mode-1 tank, sampled every 5 ps
+let sigma = sqrt(4*vn2*0.86e-12/116/(2*5e-12))
+let noise_uv = onoise_total*1e6
+echo "noise_uv = $&noise_uv"
+let sigma_na = sigma*1e9
+echo "noise_sigma_na = $&sigma_na"
+alterparam sig = $&sigma
+reset
+
+save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
++ v(xdut.xanalog.e1) v(xdut.xanalog.e2) v(xdut.xanalog.e3) v(xdut.xanalog.e4)
++ v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbuf.tail) v(outp) v(outn)
++ v(xdut.buf_en) i(vdd) v(xload.tail) v(vdd)
+tran 1p 28n 0 1.5p
+
+let d1 = v(c1p)-v(c1n)
+let d2 = v(c2p)-v(c2n)
+let d3 = v(c3p)-v(c3n)
+let d4 = v(c4p)-v(c4n)
+let en = v(en)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wake.dat d1 d2 d3 d4 en ready
+
+* peak collector-emitter voltage of every npn13g2, whole run
+let hi1 = (v(c1p)+v(c1n)+abs(v(c1p)-v(c1n)))/2
+let hi2 = (v(c2p)+v(c2n)+abs(v(c2p)-v(c2n)))/2
+let hi3 = (v(c3p)+v(c3n)+abs(v(c3p)-v(c3n)))/2
+let hi4 = (v(c4p)+v(c4n)+abs(v(c4p)-v(c4n)))/2
+let hib = (v(outp)+v(outn)+abs(v(outp)-v(outn)))/2
+let vcecore = vecmax(hi1-v(xdut.xanalog.e1))
+let x = vecmax(hi2-v(xdut.xanalog.e2))
+if x > vcecore
+  let vcecore = x
+end
+let x = vecmax(hi3-v(xdut.xanalog.e3))
+if x > vcecore
+  let vcecore = x
+end
+let x = vecmax(hi4-v(xdut.xanalog.e4))
+if x > vcecore
+  let vcecore = x
+end
+let vcedet = vecmax(v(vdd)-v(xdut.xanalog.det))
+let vcebuf = vecmax(hib-v(xdut.xanalog.xbuf.tail))
+let vce_max_v = vcecore
+if vcedet > vce_max_v
+  let vce_max_v = vcedet
+end
+if vcebuf > vce_max_v
+  let vce_max_v = vcebuf
+end
+echo "vce_max_v = $&vce_max_v"
+echo "vce_core_max_v = $&vcecore"
+echo "vce_det_max_v = $&vcedet"
+echo "vce_buf_max_v = $&vcebuf"
+
+* final window, the nanosecond before en falls
+let lo1 = (v(c1p)+v(c1n)-abs(v(c1p)-v(c1n)))/2 - v(xdut.xanalog.e1)
+meas tran vce_min_v min lo1 from=25n to=26n
+let idd = -i(vdd)
+meas tran idd_avg avg idd from=25n to=26n
+let idd_ma = idd_avg*1e3
+echo "idd_ma = $&idd_ma"
+let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
+meas tran det_mv_avg avg dd from=25n to=26n
+let det_mv = det_mv_avg*1e3
+echo "det_mv = $&det_mv"
+let dout = v(outp)-v(outn)
+meas tran out_hi max dout from=25n to=26n
+meas tran out_lo min dout from=25n to=26n
+let out_vpp = out_hi-out_lo
+echo "out_vpp = $&out_vpp"
+meas tran out_cm avg v(outp) from=25n to=26n
+meas tran buf_tail_v avg v(xdut.xanalog.xbuf.tail) from=25n to=26n
+meas tran load_tail_v avg v(xload.tail) from=25n to=26n
+meas tran buf_en_v find v(xdut.buf_en) at=25.9n
+.endc
+.end

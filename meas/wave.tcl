@@ -1,0 +1,270 @@
+# waveform measurements for the tutqo benches
+
+namespace eval wave {}
+
+# table written by ngspice wrdata with wr_singlescale and wr_vecnames
+proc wave::read {path} {
+    if {![file readable $path]} {
+        error "wave: no waveform file $path"
+    }
+    set f [open $path r]
+    set lines [split [string trim [::read $f]] "\n"]
+    close $f
+    if {[llength $lines] < 3} {
+        error "wave: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        error "wave: $path has no header line of names"
+    }
+    set width [llength $names]
+    foreach name $names {
+        set column($name) {}
+    }
+    set row 1
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "wave: $path line $row has [llength $fields] fields, not $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "wave: $path line $row: '$value' is not a number"
+            }
+            lappend column($name) $value
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {
+            error "wave: $path line $row: time runs backwards"
+        }
+        set last $time
+    }
+    set data [dict create names $names]
+    foreach name $names {
+        dict set data column [string tolower $name] $column($name)
+    }
+    return $data
+}
+
+proc wave::column {data name} {
+    set key [string tolower $name]
+    if {![dict exists $data column $key]} {
+        error "wave: no column $name"
+    }
+    return [dict get $data column $key]
+}
+
+proc wave::time {data} {
+    return [wave::column $data [lindex [dict get $data names] 0]]
+}
+
+# level crossings in a window, linearly interpolated
+proc wave::crossings {t v level edge {from -Inf} {to Inf}} {
+    set times {}
+    set t0 [lindex $t 0]
+    set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {$t1 >= $from && $t0 <= $to} {
+            set up [expr {$v0 < $level && $v1 >= $level}]
+            set down [expr {$v0 > $level && $v1 <= $level}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                set tc [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+                if {$tc >= $from && $tc <= $to} {
+                    lappend times $tc
+                }
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $times
+}
+
+proc wave::first_crossing {t v level edge {from -Inf} {to Inf}} {
+    set times [wave::crossings $t $v $level $edge $from $to]
+    if {![llength $times]} {
+        error "wave: no $edge crossing of $level after $from"
+    }
+    return [lindex $times 0]
+}
+
+proc wave::at {t v when} {
+    set t0 [lindex $t 0]
+    set v0 [lindex $v 0]
+    if {$when < $t0 || $when > [lindex $t end]} {
+        error "wave: time $when lies outside the trace"
+    }
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {$t1 >= $when} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($when - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# half the peak-to-peak swing in a window
+proc wave::amplitude {t v from to} {
+    set high -Inf
+    set low Inf
+    set count 0
+    foreach ti $t vi $v {
+        if {$ti >= $from && $ti <= $to} {
+            if {$vi > $high} {set high $vi}
+            if {$vi < $low} {set low $vi}
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "wave: fewer than two points between $from and $to"
+    }
+    return [expr {($high - $low) / 2.0}]
+}
+
+# mean period from rising zero crossings
+proc wave::period {t v from to} {
+    set times [wave::crossings $t $v 0.0 rise $from $to]
+    if {[llength $times] < 3} {
+        error "wave: fewer than three rising zero crossings between $from and $to"
+    }
+    return [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+}
+
+# phase of each trace against the first, in degrees within (-180, 180]
+proc wave::phases {t traces from to} {
+    set reference [lindex $traces 0]
+    set period [wave::period $t $reference $from $to]
+    set edges [wave::crossings $t $reference 0.0 rise $from $to]
+    set result {}
+    foreach v $traces {
+        set others [wave::crossings $t $v 0.0 rise [expr {$from - $period}] [expr {$to + $period}]]
+        if {![llength $others]} {
+            error "wave: a trace has no rising zero crossing near the window"
+        }
+        set cosines 0.0
+        set sines 0.0
+        foreach edge $edges {
+            set best {}
+            foreach other $others {
+                set lag [expr {$other - $edge}]
+                if {$best eq {} || abs($lag) < abs($best)} {
+                    set best $lag
+                }
+            }
+            set angle [expr {2.0 * acos(-1) * $best / $period}]
+            set cosines [expr {$cosines + cos($angle)}]
+            set sines [expr {$sines + sin($angle)}]
+        }
+        set degrees [expr {atan2($sines, $cosines) * 180.0 / acos(-1)}]
+        if {$degrees <= -180.0} {set degrees [expr {$degrees + 360.0}]}
+        lappend result $degrees
+    }
+    return $result
+}
+
+# largest phase difference between any two traces
+proc wave::spread {phases} {
+    set sorted [lsort -real $phases]
+    set count [llength $sorted]
+    set gap 0.0
+    set widest 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $sorted $i]
+        set b [lindex $sorted [expr {($i + 1) % $count}]]
+        set step [expr {$b - $a}]
+        if {$step < 0} {set step [expr {$step + 360.0}]}
+        if {$step > $widest} {set widest $step}
+    }
+    if {$count < 2} {
+        return 0.0
+    }
+    return [expr {360.0 - $widest}]
+}
+
+proc wave::minimum {values} {
+    return [lindex [lsort -real $values] 0]
+}
+
+proc wave::maximum {values} {
+    return [lindex [lsort -real $values] end]
+}
+
+# figures of a macro run: cores d1..d4, en and ready at the pins
+# window "enfall" ends at the first fall of en after ready, "end" at the last sample
+proc wave::macro_figures {data vdd window} {
+    set t [wave::time $data]
+    set en [wave::column $data en]
+    set ready [wave::column $data ready]
+    set cores {}
+    foreach k {1 2 3 4} {
+        lappend cores [wave::column $data d$k]
+    }
+    set half [expr {$vdd / 2.0}]
+
+    set ten [wave::first_crossing $t $en $half rise]
+    set tready [wave::first_crossing $t $ready $half rise $ten]
+    if {$window eq "enfall"} {
+        set tend [wave::first_crossing $t $en $half fall $tready]
+    } elseif {$window eq "end"} {
+        set tend [lindex $t end]
+    } else {
+        error "wave: unknown window $window"
+    }
+    set tstart [expr {$tend - 1e-9}]
+    if {$tstart < $tready} {
+        error "wave: the final window starts before ready rises"
+    }
+    set falls [wave::crossings $t $ready $half fall $tready [expr {$tend - 0.1e-9}]]
+    if {[llength $falls]} {
+        error "wave: ready falls again at [lindex $falls 0] before the end of the final window"
+    }
+
+    set period [wave::period $t [lindex $cores 0] $tstart $tend]
+    set phases [wave::phases $t $cores $tstart $tend]
+
+    set finals {}
+    set ratios {}
+    foreach v $cores {
+        set final [wave::amplitude $t $v $tstart $tend]
+        if {$final <= 0} {
+            error "wave: a core has no final amplitude"
+        }
+        set before [wave::amplitude $t $v [expr {$tready - $period}] $tready]
+        lappend finals $final
+        lappend ratios [expr {$before / $final}]
+    }
+
+    return [dict create \
+        wake_ns [expr {($tready - $ten) * 1e9}] \
+        ready_rises [llength [wave::crossings $t $ready $half rise $ten $tend]] \
+        ready_ratio [wave::minimum $ratios] \
+        phase_deg [wave::spread $phases] \
+        amp_ratio [expr {[wave::minimum $finals] / [wave::maximum $finals]}] \
+        amp_v [wave::minimum $finals] \
+        period_ps [expr {$period * 1e12}] \
+        phases $phases]
+}
+
+# the lock bench's starting pattern: core 3 against cores 1, 2 and 4
+proc wave::kick_pattern {data} {
+    set t [wave::time $data]
+    set kick [wave::column $data kick]
+    set high [wave::maximum $kick]
+    if {$high <= 0} {
+        error "wave: the kick never fires"
+    }
+    set tkick [wave::first_crossing $t $kick [expr {$high / 2.0}] fall]
+    set values {}
+    foreach k {1 2 3 4} {
+        lappend values [wave::at $t [wave::column $data d$k] $tkick]
+    }
+    lassign $values v1 v2 v3 v4
+    set pattern [expr {$v1 > 0 && $v2 > 0 && $v4 > 0 && $v3 < 0}]
+    return [dict create ok $pattern values $values time $tkick]
+}

@@ -1,0 +1,59 @@
+* tutqo_det: emitter-follower full-wave peak detector with matched reference
+
+.subckt tutqo_det vdd vss c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref
+
+* detector followers, one equal tap per collector
+* Nx=1 keeps each tap near 5 fF. At fast, 125 C the average VCE falls to
+* about 0.36 V at A = 0.3 V, a little under the fitted range of the model.
+xdet1p vdd c1p det vss npn13G2 Nx=1
+xdet1n vdd c1n det vss npn13G2 Nx=1
+xdet2p vdd c2p det vss npn13G2 Nx=1
+xdet2n vdd c2n det vss npn13G2 Nx=1
+xdet3p vdd c3p det vss npn13G2 Nx=1
+xdet3n vdd c3n det vss npn13G2 Nx=1
+xdet4p vdd c4p det vss npn13G2 Nx=1
+xdet4n vdd c4n det vss npn13G2 Nx=1
+
+* detector sink, 2 x 25 uA
+* Every 25 uA of sink leaks about 80 nA at ff, 125 C with vbn at vss, so the
+* three sinks together are held to 120 uA to stay under 0.5 uA in power-down.
+xdetsink det vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* hold capacitor
+* With the 70 fF of load on det this gives a time constant near 0.2 ns at
+* 50 uA and a ripple near 1% of det - dref. The bottom plate goes to vdd so
+* that det follows supply steps as dref does.
+xhold det vdd cap_cmim w=15u l=15u
+
+* reference followers
+* A full copy of the detector followers and sink is used, so that det and
+* dref see the same devices at the same current and the same sink drain
+* voltage at A = 0. The bases sit at vdd rather than at the collector DC
+* level, so the collector feed drop appears one for one as a negative
+* offset of det - dref.
+xref1 vdd vdd dref vss npn13G2 Nx=1
+xref2 vdd vdd dref vss npn13G2 Nx=1
+xref3 vdd vdd dref vss npn13G2 Nx=1
+xref4 vdd vdd dref vss npn13G2 Nx=1
+xref5 vdd vdd dref vss npn13G2 Nx=1
+xref6 vdd vdd dref vss npn13G2 Nx=1
+xref7 vdd vdd dref vss npn13G2 Nx=1
+xref8 vdd vdd dref vss npn13G2 Nx=1
+
+* reference sink, matched part
+xrefsink dref vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* reference sink, 20 uA of the vref string
+xstringsink dref vbn vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
++ as=0.544p ad=0.544p ps=3.88u pd=3.88u
+
+* reference hold capacitor
+* det and dref both float up near vdd in power-down. Equal capacitance per
+* sink current lets them slew down together at enable, so det - dref stays
+* small while det settles. The plate is a little larger than the hold
+* capacitor to stand in for the load on det.
+xholdref dref vdd cap_cmim w=16u l=16u
+
+.ends tutqo_det
