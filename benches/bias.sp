@@ -45,13 +45,13 @@ let last = 0
 foreach k 1 2 3 4
   let ik = i(va$k)
   meas tran final avg ik from=$&from to=$&tcharge
-  let late = (abs(ik - final) > 0.05*abs(final)) * (time < tcharge) * time
+  let late = (abs(ik - final) gt 0.05*abs(final)) * (time lt tcharge) * time
   let tk = vecmax(late)
-  if tk > last
+  if tk gt last
     let last = tk
   end
   let final_ma = final*1e3
-  echo "tail${k}_ma = $&final_ma"
+  echo "tail_ma_$k = $&final_ma"
 end
 let start_ns = (last - ten)*1e9
 let charge_ns = (tcharge - ten)*1e9

@@ -39,15 +39,16 @@ tran 1p 32n 0 2p
 let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
 
 * detector output averaged over half-nanosecond windows, which removes
-* the 19 ghz ripple and keeps the loop's own response
+* the 19 ghz ripple and keeps the loop's own response; the last window
+* is the final value itself, so a response with no overshoot reads 0
 meas tran before avg dd from=18n to=20n
 meas tran after avg dd from=30n to=32n
 let peak = before
 let start = 20e-9
-while start < 30e-9
+while start lt 32e-9
   let stop = start + 0.5e-9
   meas tran window avg dd from=$&start to=$&stop
-  if window > peak
+  if window gt peak
     let peak = window
   end
   let start = stop

@@ -10,7 +10,7 @@ vload vload 0 1.08
 ven ens 0 pwl(0 0 0.5n 0 0.56n {vdd})
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-vch chs 0 pwl(0 {vdd} 4n {vdd} 4.06n 0)
+vch chs 0 pwl(0 {vdd} 3n {vdd} 3.06n 0)
 rch chs cha 200
 xch charge cha vdrv 0 sg13g2_buf_1
 vbe bes 0 pwl(0 0 0.5n 0 0.56n {vdd})
@@ -32,7 +32,7 @@ xdut vdd 0 en charge buf_en ibias vtune band0 band1 outp outn ready
 xload outp outn vload 0 divider_load
 
 * in-phase kick, so every point starts at once
-vkick kick 0 pwl(0 0 2n 0 2.005n 1 2.025n 1 2.03n 0)
+vkick kick 0 pwl(0 0 1.5n 0 1.505n 1 1.525n 1 1.53n 0)
 gk1 c1n c1p kick 0 2m
 gk2 c2n c2p kick 0 2m
 gk3 c3n c3p kick 0 2m
@@ -41,51 +41,55 @@ gk4 c4n c4p kick 0 2m
 .control
 save v(c1p) v(c1n) v(outp) v(outn)
 foreach code 0 1 2 3
-  foreach vt 0.2 0.9
+  foreach end lo hi
     if $code = 1 | $code = 3
       alterparam code0 = 1
     else
       alterparam code0 = 0
     end
-    if $code > 1
+    if $code gt 1
       alterparam code1 = 1
     else
       alterparam code1 = 0
     end
-    alterparam vt = $vt
+    if $end = lo
+      alterparam vt = 0.2
+    else
+      alterparam vt = 0.9
+    end
     reset
-    tran 1p 11n 0 2p
+    tran 2p 8n 0 3p
     let dd = v(c1p)-v(c1n)
-    meas tran ta when dd=0 rise=1 from=9n
-    meas tran tb when dd=0 rise=19 from=9n
-    let f = 18/(tb-ta)/1e9
+    meas tran ta when dd=0 rise=1 from=7n
+    meas tran tb when dd=0 rise=17 from=7n
+    let f = 16/(tb-ta)/1e9
     let dout = v(outp)-v(outn)
-    meas tran ohi max dout from=10n to=11n
-    meas tran olo min dout from=10n to=11n
+    meas tran ohi max dout from=7n to=8n
+    meas tran olo min dout from=7n to=8n
     let vpp = ohi-olo
-    echo "f_code${code}_vt${vt}_ghz = $&f"
-    echo "vpp_code${code}_vt${vt} = $&vpp"
-    set f${code}_$vt = "$&f"
-    set vpp${code}_$vt = "$&vpp"
+    echo "f_ghz_$end$code = $&f"
+    echo "vpp_$end$code = $&vpp"
+    set f$end$code = "$&f"
+    set vpp$end$code = "$&vpp"
   end
 end
-let out_vpp = $vpp0_0.2
-foreach point 0_0.9 1_0.2 1_0.9 2_0.2 2_0.9 3_0.2 3_0.9
-  let x = $vpp{$point}
-  if x < out_vpp
+let out_vpp = $vpplo0
+foreach point hi0 lo1 hi1 lo2 hi2 lo3 hi3
+  let x = $vpp$point
+  if x lt out_vpp
     let out_vpp = x
   end
 end
-let fmin_ghz = $f3_0.2
-let fmax_ghz = $f0_0.9
-let o01 = $f1_0.9 - $f0_0.2
-let o12 = $f2_0.9 - $f1_0.2
-let o23 = $f3_0.9 - $f2_0.2
+let fmin_ghz = $flo3
+let fmax_ghz = $fhi0
+let o01 = $fhi1 - $flo0
+let o12 = $fhi2 - $flo1
+let o23 = $fhi3 - $flo2
 let overlap_mhz = o01
-if o12 < overlap_mhz
+if o12 lt overlap_mhz
   let overlap_mhz = o12
 end
-if o23 < overlap_mhz
+if o23 lt overlap_mhz
   let overlap_mhz = o23
 end
 let overlap_mhz = overlap_mhz*1e3

@@ -77,24 +77,24 @@ let hi4 = (v(c4p)+v(c4n)+abs(v(c4p)-v(c4n)))/2
 let hib = (v(outp)+v(outn)+abs(v(outp)-v(outn)))/2
 let vcecore = vecmax(hi1-v(xdut.xanalog.e1))
 let x = vecmax(hi2-v(xdut.xanalog.e2))
-if x > vcecore
+if x gt vcecore
   let vcecore = x
 end
 let x = vecmax(hi3-v(xdut.xanalog.e3))
-if x > vcecore
+if x gt vcecore
   let vcecore = x
 end
 let x = vecmax(hi4-v(xdut.xanalog.e4))
-if x > vcecore
+if x gt vcecore
   let vcecore = x
 end
 let vcedet = vecmax(v(vdd)-v(xdut.xanalog.det))
 let vcebuf = vecmax(hib-v(xdut.xanalog.xbuf.tail))
 let vce_max_v = vcecore
-if vcedet > vce_max_v
+if vcedet gt vce_max_v
   let vce_max_v = vcedet
 end
-if vcebuf > vce_max_v
+if vcebuf gt vce_max_v
   let vce_max_v = vcebuf
 end
 echo "vce_max_v = $&vce_max_v"

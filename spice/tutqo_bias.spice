@@ -16,19 +16,22 @@ xfcn fc fcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xib ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * bias line vbn follows the input only while enabled
-xvbnon ibias en vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* transmission gate, since an nmos alone barely turns on at slow and -40 c
+xvbnon ibias en vbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvbnonp ibias enb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xvbnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pmos bias line, 100u
-* wide diode for about 0.15v of overdrive, so every pmos source off this
-* line keeps its current with little headroom
+* wide diode for about 0.15 v of overdrive, so every pmos source off this
+* line keeps its current with little headroom, and l=0.3u for a small gate
+* area, so the line settles within about 1 ns of enable
 xpref vbp vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpdio vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference string, 20u through 7 equal rppd units from dref
 * the trip point sits at 6/7 of vref, about 88% of the final amplitude
-xistr vset vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u
+xistr vset vbp vdd vdd sg13_lv_pmos w=7.68u l=0.3u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u
 xrs7 vset vtrip vss rppd w=1u l=5.2u
 xrs6 vtrip vs5 vss rppd w=1u l=5.2u
 xrs5 vs5 vs4 vss rppd w=1u l=5.2u
@@ -41,62 +44,53 @@ xrs1 vs1 dref vss rppd w=1u l=5.2u
 * det and vset sit one vbe below vdd, too high for a pmos pair at the fast
 * corner and too low for an nmos pair at the slow one, so pmos followers
 * lift both by a matched vgs into an nmos pair
-xlfa da vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u
-xlfb sa vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u
+* 100u a follower slews the pair's gates within about 1 ns of enable
+xlfa da vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
+xlfb sa vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
 xfa vss det da da sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 xfb vss vset sa sa sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
-* nmos pair, 200u tail from vbn
-xeat ens vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xeaa eaa da ens vss sg13_lv_nmos w=160u l=0.5u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xeab eab sa ens vss sg13_lv_nmos w=160u l=0.5u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+* nmos pair, 400u tail from vbn
+xeat ens vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xeaa eaa da ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xeab eab sa ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
-* the vset side, which wins while the amplitude is short, feeds the tail replica
-* wide mirrors leave the pair's drains room above its source
-xmbd eab eab vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xmbo vgd eab vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* the vset side, which wins while the amplitude is short, feeds the tail
+* replica through a 1:5 mirror, so the line slews at up to 2 ma
+* short channels keep the mirror's gate small enough to wake in about 1 ns
+xmbd eab eab vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmbo vgd eab vdd vdd sg13_lv_pmos w=800u l=0.13u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
 
-* the det side is copied for the fast-charge pull-down
-xmad eaa eaa vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xmao eax eaa vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xeal eax eax vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* matching load on the det side
+xmad eaa eaa vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
-* tail replica, 1/30 of a tail, so the full 200u sets a 6m start-up maximum
-* and the regulated current sits near the middle of the pair's range
-xrep vgd vgd vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* tail replica, a quarter of a tail, so the full 2 ma sets an 8 ma start-up
+* maximum in saturation, and still near 5 ma with the tails in triode at
+* slow and -40 c
+xrep vgd vgd vss vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u
 
 * loop filter into the tail gate line
-xrf vgd vg vss rppd w=1u l=1.7u
-xcf vg vss cap_cmim w=18u l=18u
+* 2k with the 1p and the tail gates, about 7 ns, is the loop's dominant pole
+xrf vgd vg vss rppd w=1u l=7.4u
+xcf vg vss cap_cmim w=26u l=26u
 
-* fast charge, about 3m while charge is high
-* the switched replica at 0.4 of the tail width lands the line at the start-up level
-xfcs fcs fcb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-xrfc fcs vg vss rppd w=4u l=2.8u
-xfcsw vg fc fcr vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xfcrep fcr vg vss vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-
-* the amplitude loop keeps control during fast charge
-* ten times the off-side current of the pair is taken from the fast-charge
-* current, so the cores cannot run at the start-up maximum once the
-* amplitude has arrived
-xfcpd fcq eax vss vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xfcpdsw vg fc fcq vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-
-* the filter would stop the fast charge, so it is bypassed meanwhile
-xrfsw vgd fc vg vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* fast charge: while charge is high the amplifier's 2 ma drives the line
+* straight, and the filter comes in afterwards with no step on the line
+xrfsw vgd fc vg vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * gate line held at vss in power-down
 xvgoff vg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* tails, 7.2m at start-up with 0.13v of drain at slow and -40 c
-xt1 e1 vg vss vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u
-xt2 e2 vg vss vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u
-xt3 e3 vg vss vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u
-xt4 e4 vg vss vss sg13_lv_nmos w=240u l=0.13u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u
+* tails
+* 480u so that the triode tail still reaches the regulated amplitude with
+* 0.15 v of drain at slow and -40 c
+xt1 e1 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
+xt2 e2 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
+xt3 e3 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
+xt4 e4 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
 
 * switched base-bias source, vdd when enabled and vss in power-down
-xbbp vbb enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xbbp vbb enb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xbbn vbb enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbb vbb vss cap_cmim w=18u l=18u
 .ends tutqo_bias

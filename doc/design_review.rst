@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in
+it. The table keeps each finding with its failing case, its severity, the
+fix as built, the run or test that covers it, and what of that has run so
+far. Figures are from schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Run so far
+   * - DR1
+     - READY threshold from IBIAS in rhigh against an amplitude set by the
+       coil's Rp, so READY rose at 60 to 66% at fast, 125 C and never at
+       slow, 125 C.
+     - blocking
+     - The tails are regulated so that det - dref equals Vref (20 uA in
+       seven rppd units), and the comparator trips at the tap six units up.
+     - rows ready_early and lock_ready; wake and lock at the passive
+       corners crossed with each transistor corner, bands 0 and 3
+     - ready_early and lock_ready run in the sign-off at its corners. The
+       crossed passive corners have not been run.
+   * - DR2
+     - The detector gives about 71% of the amplitude, so a threshold at 80%
+       of the amplitude was never crossed.
+     - blocking
+     - Vref and the trip point are defined at the detector output.
+     - a detector bench ramping a 19 GHz tone from 50 to 110% of the
+       final amplitude at slow and fast, -40 and 125 C, printing the trip
+       ratio
+     - The detector's own transfer (det - dref against amplitude) was run
+       at typical, slow and fast. The ramped detector-with-comparator bench
+       is not built yet.
+   * - DR3
+     - Loop gain budgeted at -40 C fell to 0.4 to 0.9 at slow, 125 C.
+     - blocking
+     - The error amplifier holds the tails at a 6 mA start-up maximum until
+       the amplitude arrives.
+     - a printed loop-gain figure at slow, 125 C and fast, -40 C; lock rows
+       at 125 C
+     - lock rows run at slow, -40 and 125 C in the sign-off. No loop-gain
+       figure is printed yet.
+   * - DR4
+     - Mode 3 starts once the mode-1 gain passes about 1.3, and a
+       (+, +, +, -) start puts energy into it.
+     - blocking
+     - 20 Ohm rppd ties join like terminals of stacked neighbours, and also
+       of the two cores on each coil, which the (+, -, +, -) pattern needs.
+       None carries current in mode 1.
+     - each mode's net conductance at -40 C; lock runs from pure mode-3 and
+       mode-4 patterns
+     - The coil bench prints the port conductance of each pattern with the
+       ties. The lock bench starts with core 3 anti-phase. Net conductance
+       with the active cores and the pure-pattern starts are not run.
+   * - DR5
+     - The tail gate line needed 2 to 6 pC, which 0.5 mA could not deliver
+       in 3 ns.
+     - blocking
+     - The amplifier's output mirror gives up to 2 mA into the line, and the
+       loop filter is bypassed while charge is high. The line carries about
+       3.5 pF.
+     - row bias_start at every corner with the real sequencer driving
+       charge
+     - bias_start runs in the sign-off at its corners.
+   * - DR6
+     - At slow, -40 C the conducting HBT saturated and clamped the
+       amplitude under the threshold.
+     - blocking
+     - Vref of 0.22 V holds the single-ended amplitude near 0.25 V.
+     - vce_min and amplitude printed by the wake bench at slow, -40 C
+     - The wake bench prints vce_min_v and amp_v at every corner it runs.
+   * - DR7
+     - Bases fed from the coil feed stayed at VDD in power-down and passed
+       the tail leakage.
+     - blocking
+     - The bases are fed from a switched source in tutqo_bias that sits at
+       VSS in power-down.
+     - row pd_current, with the base voltage printed
+     - pd_current runs in the sign-off at fast, and the pd bench prints
+       vbb_pd_mv.
+   * - DR8
+     - Initial tank voltages set at t = 0 decayed long before the tails
+       conducted, and the sequencer had no reset.
+     - major
+     - The lock bench starts from power-down and kicks the ports at 6 ns
+       with core 3 anti-phase. Its measurement refuses a run whose kick
+       pattern is not there.
+     - lock rows; the kick-pattern test of the measurement
+     - Both run, the measurement test in the project's tests.
+   * - DR9
+     - The wake figures were taken after EN had fallen, so ready_early
+       could not fail.
+     - major
+     - The final window is the nanosecond before EN falls. Only vce_max_v
+       covers the whole run.
+     - tests of the measurement on synthetic traces with known phase and
+       with an early READY, which must fail
+     - Both run in the project's tests, with a READY that falls again, which
+       must also fail.
+   * - DR10
+     - A follower on a CML pair does not fit in 1.08 V.
+     - major
+     - The buffer pair is AC-coupled from equal taps and biased near VDD.
+     - row out_swing at slow, -40 C, with the buffer and load operating
+       points printed
+     - out_swing runs in the sign-off. The wake bench prints the buffer's
+       tail and output common mode and the load's tail.
+   * - DR11
+     - The bench table added to 103 CPU minutes, not 95.
+     - minor
+     - The table states about 105 minutes.
+     - CI time on a clean clone
+     - See the CI log of the landing.
