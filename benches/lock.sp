@@ -27,9 +27,9 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-* kick at 6 ns, once the tails have settled and while charge is still high
+* kick at 9 ns, while charge is still high at every corner
 * unequal currents into the four ports, core 3 anti-phase
-vkick kick 0 pwl(0 0 6n 0 6.005n 1 6.025n 1 6.03n 0)
+vkick kick 0 pwl(0 0 9n 0 9.005n 1 9.025n 1 9.03n 0)
 gk1 c1n c1p kick 0 2.0m
 gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
@@ -37,7 +37,7 @@ gk4 c4n c4p kick 0 1.1m
 
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(kick)
-tran 1p 26n 0 1.5p
+tran 1p 28n 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
 let d3 = v(c3p)-v(c3n)

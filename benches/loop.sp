@@ -14,7 +14,7 @@ ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
 
 * the step comes once the macro has settled
-iib 0 ibias pwl(0 100u 20n 100u 20.1n 110u)
+iib 0 ibias pwl(0 100u 24n 100u 24.1n 110u)
 vvt vts 0 0.55
 rvt vts vtune 1k
 cvt vtune 0 1p
@@ -35,17 +35,17 @@ gk4 c4n c4p kick 0 2m
 
 .control
 save v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vg)
-tran 1p 32n 0 2p
+tran 1p 36n 0 2p
 let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
 
 * detector output averaged over half-nanosecond windows, which removes
 * the 19 ghz ripple and keeps the loop's own response; the last window
 * is the final value itself, so a response with no overshoot reads 0
-meas tran before avg dd from=18n to=20n
-meas tran after avg dd from=30n to=32n
+meas tran before avg dd from=22n to=24n
+meas tran after avg dd from=34n to=36n
 let peak = before
-let start = 20e-9
-while start lt 32e-9
+let start = 24e-9
+while start lt 36e-9
   let stop = start + 0.5e-9
   meas tran window avg dd from=$&start to=$&stop
   if window gt peak

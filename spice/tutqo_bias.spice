@@ -55,6 +55,16 @@ xeat ens vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u 
 xeaa eaa da ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 xeab eab sa ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
+* pmos pair on det and vset directly, 200u tail
+* it has headroom at slow and -40 c, where the followers run out of it, and
+* its det side is added to the nmos pair's vset side through an nmos mirror
+xpt pts vbp vdd vdd sg13_lv_pmos w=76.8u l=0.3u ng=16 as=16.13p ad=14.59p ps=98.48u pd=89.48u
+xpa pdet det pts pts sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xpb pvs vset pts pts sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xpvd pvs pvs vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpnd pdet pdet vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpno eab pdet vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
 * the vset side, which wins while the amplitude is short, feeds the tail
 * replica through a 1:5 mirror, so the line slews at up to 2 ma
 * short channels keep the mirror's gate small enough to wake in about 1 ns

@@ -14,17 +14,15 @@ xdet3n vdd c3n det vss npn13G2 Nx=1
 xdet4p vdd c4p det vss npn13G2 Nx=1
 xdet4n vdd c4n det vss npn13G2 Nx=1
 
-* detector sink, 2 x 25 uA
-* Every 25 uA of sink leaks about 80 nA at ff, 125 C with vbn at vss, so the
-* three sinks together are held to 120 uA to stay under 0.5 uA in power-down.
-xdetsink det vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* detector sink, 100 uA
+* the sink sets how fast det falls from vdd at enable, about 2 ns at slow
+* and -40 c; every 25 uA leaks about 80 nA at ff, 125 c in power-down
+xdetsink det vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* hold capacitor
-* With the 70 fF of load on det this gives a time constant near 0.2 ns at
-* 50 uA and a ripple near 1% of det - dref. The bottom plate goes to vdd so
-* that det follows supply steps as dref does.
-xhold det vdd cap_cmim w=15u l=15u
+* hold capacitor, bottom plate on vdd so that det follows supply steps as
+* dref does; ripple near 1.5% of det - dref at 100 ua
+xhold det vdd cap_cmim w=13u l=13u
 
 * reference followers
 * A full copy of the detector followers and sink is used, so that det and
@@ -42,8 +40,8 @@ xref7 vdd vdd dref vss npn13G2 Nx=1
 xref8 vdd vdd dref vss npn13G2 Nx=1
 
 * reference sink, matched part
-xrefsink dref vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrefsink dref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * reference sink, 20 uA of the vref string
 xstringsink dref vbn vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
@@ -54,6 +52,6 @@ xstringsink dref vbn vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
 * sink current lets them slew down together at enable, so det - dref stays
 * small while det settles. The plate is a little larger than the hold
 * capacitor to stand in for the load on det.
-xholdref dref vdd cap_cmim w=16u l=16u
+xholdref dref vdd cap_cmim w=13.9u l=13.9u
 
 .ends tutqo_det
