@@ -40,8 +40,9 @@ gk4 c4n c4p kick 0 2m
 
 .control
 save v(c1p) v(c1n) v(outp) v(outn)
+set vppmin = 100
 foreach code 0 1 2 3
-  foreach end lo hi
+  foreach end 2 9
     if $code = 1 | $code = 3
       alterparam code0 = 1
     else
@@ -52,11 +53,7 @@ foreach code 0 1 2 3
     else
       alterparam code1 = 0
     end
-    if $end = lo
-      alterparam vt = 0.2
-    else
-      alterparam vt = 0.9
-    end
+    alterparam vt = 0.$end
     reset
     tran 2p 12n 0 3p
     let dd = v(c1p)-v(c1n)
@@ -67,24 +64,21 @@ foreach code 0 1 2 3
     meas tran ohi max dout from=11n to=12n
     meas tran olo min dout from=11n to=12n
     let vpp = ohi-olo
-    echo "f_ghz_$end$code = $&f"
-    echo "vpp_$end$code = $&vpp"
-    set f$end$code = "$&f"
-    set vpp$end$code = "$&vpp"
+    echo "f_ghz_$code$end = $&f"
+    echo "vpp_$code$end = $&vpp"
+    set f$code$end = "$&f"
+    let lastmin = $vppmin
+    if vpp lt lastmin
+      set vppmin = "$&vpp"
+    end
   end
 end
-let out_vpp = $vpplo0
-foreach point hi0 lo1 hi1 lo2 hi2 lo3 hi3
-  let x = $vpp$point
-  if x lt out_vpp
-    let out_vpp = x
-  end
-end
-let fmin_ghz = $flo3
-let fmax_ghz = $fhi0
-let o01 = $fhi1 - $flo0
-let o12 = $fhi2 - $flo1
-let o23 = $fhi3 - $flo2
+let out_vpp = $vppmin
+let fmin_ghz = $f32
+let fmax_ghz = $f09
+let o01 = $f19 - $f02
+let o12 = $f29 - $f12
+let o23 = $f39 - $f22
 let overlap_mhz = o01
 if o12 lt overlap_mhz
   let overlap_mhz = o12

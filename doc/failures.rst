@@ -35,9 +35,12 @@ det rose, so the amplifier's current fell over a 300 mV span instead of
 steering.
 
 Fix: PMOS source followers lift det and vset by a matched Vgs into an NMOS
-pair with a 200 uA tail from vbn, and the PMOS bias line was widened to
-about 0.15 V of overdrive. A DC sweep of tutqo_bias alone now steers the
-tail from 90% to 10% of its maximum over about 120 mV at typical.
+pair with a 400 uA tail from vbn, and the PMOS bias line was widened to
+about 0.15 V of overdrive. At slow, -40 C the followers in turn lift vset to
+within 60 mV of VDD, so a PMOS pair on det and vset directly was added in
+parallel and its det side summed into the same output mirror. The input
+stage is complementary now, and a DC sweep of tutqo_bias alone steers the
+tails at every corner.
 
 Amplitude collapsed when charge fell
 ------------------------------------
@@ -50,7 +53,12 @@ Cause: the separate fast-charge source and pull-down could not hold the
 amplitude at its regulated level during charge, so at hand-over the error
 amplifier saw a large excess and shut the tails.
 
-Fix: the boosted-mirror fast charge described above.
+Fix: the fast charge is now the error amplifier itself. Its output mirror
+is 1:5, up to 2 mA into a replica a quarter of a tail, and charge only
+bypasses the loop filter, so the hand-over has no step. A boosted copy of
+the mirror, tried first, left 2.4 pF on the mirror node and starved the line
+at slow, -40 C. Extra sinks on det and dref during charge, also tried,
+shifted the detector's reading and caused the same dip at hand-over.
 
 False amplitude at enable
 -------------------------
@@ -60,8 +68,10 @@ enable, det more slowly because of its larger load, so det - dref read up
 to 80 mV with no oscillation and the amplifier throttled the tails during
 charge.
 
-Fix: tutqo_bias adds two equal 100 uA sinks, one on det and one on dref,
-while charge is high.
+Fix: the detector's sinks were doubled to 100 uA with slightly smaller hold
+capacitors, which settles det and dref about 2.5 times faster. The
+remaining false reading is under a third of Vref and barely moves the
+tails.
 
 Operating point failed at the slow corner
 -----------------------------------------
@@ -76,14 +86,44 @@ Fix: the simulator option rshunt = 1e12 places 1 TOhm from every node to
 ground, which gives every device a few pA. It adds a few nA of supply
 current in all, against the 10 uA power-down limit.
 
-Detector sink limited by power-down leakage
+Tails short of drain voltage at slow, -40 C
 -------------------------------------------
 
-Seen in the detector's own bench: with 200 uA of sink the block leaked
-1.34 uA at ff, 1.32 V, 125 C with vbn at VSS, over its 0.5 uA share.
+Seen in the wake run at slow, -40 C: the emitters sit at 1.08 V less a cold
+Vbe of about 0.93 V, the 240 um tails ran in triode, the loop saturated at
+det - dref of 164 mV under the trip point, and READY never rose.
 
-Fix: the sinks were cut to 120 uA in all and the hold capacitors scaled with
-them, which keeps the ripple near 1% of det - dref.
+Fix: the tails were doubled to 480 um and the replica set to a quarter of a
+tail. The start-up maximum is then near 4.3 mA at slow, -40 C and 12.7 mA
+at fast, 125 C, where the loop lowers it once the amplitude arrives.
+
+Amplitude too large at the fast corner
+--------------------------------------
+
+Seen in the wake run at fast, 1.32 V, 125 C: the amplitude peaked at 1.0 V
+differential after start-up and settled at 0.78 V, the peak collector-emitter
+voltage reached 1.52 V, and ngspice stopped in a core npn13G2 at 14.3 ns.
+
+Cause: with det near VDD less 0.45 V, neither input pair of the error
+amplifier has the headroom to steer fully, so the loop settles far above
+Vref. The amplifier's gain is proportional only, and its transfer spans
+about 140 mV either side of Vref at every corner.
+
+Fix so far: Vref was lowered from 0.22 to 0.165 V, which keeps det within
+the PMOS pair's range. An integrating error amplifier, which would remove
+the loop error at every corner, is not built yet.
+
+Bias lines slow to wake at slow, -40 C
+--------------------------------------
+
+Seen in the bias bench at slow, -40 C: vbn takes about 3 ns and the PMOS
+line about 4 ns to reach their operating points from their power-down
+rails, and the tails reach the start-up level only after about 9 ns. Start-up
+kick capacitors from the enable edges were tried and did not help, because
+the IBIAS diode absorbs the injected charge.
+
+Not fixed yet. The wake time at slow, -40 C is 18.6 ns against the 20 ns
+limit, with little margin.
 
 Buffer tail gate loaded the bias line
 -------------------------------------
@@ -94,3 +134,12 @@ vbn slowed the buffer's enable to about 40 ns and bumped vbn by 84 mV.
 Fix: vbn drives a small 50 uA reference in the buffer, which a 1:4 PMOS
 mirror turns into a local diode for the tail. buf_en switches the mirror
 output. The bump on vbn fell to 4 mV.
+
+Detector sink against power-down leakage
+----------------------------------------
+
+Seen in the detector's own bench: with 200 uA of sink the block leaked
+1.34 uA at ff, 1.32 V, 125 C with vbn at VSS. The sinks were cut to 120 uA
+first, and later raised to 220 uA in all for a faster wake-up, which the
+2.5 uA share of the buffer, detector and comparator in the power-down
+budget allows. The pd bench holds the whole macro to the 10 uA limit.

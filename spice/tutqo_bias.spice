@@ -29,16 +29,17 @@ xpref vbp vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u 
 xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference string, 20u through 7 equal rppd units from dref
-* the trip point sits at 6/7 of vref, about 88% of the final amplitude
+* reference string, 20u through 7 equal rppd units from dref, vref near 0.15 v
+* keeps det low enough for the pmos pair at the fast corner
+* the trip point sits at 6/7 of vref, near 88% of the final amplitude
 xistr vset vbp vdd vdd sg13_lv_pmos w=7.68u l=0.3u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u
-xrs7 vset vtrip vss rppd w=1u l=5.2u
-xrs6 vtrip vs5 vss rppd w=1u l=5.2u
-xrs5 vs5 vs4 vss rppd w=1u l=5.2u
-xrs4 vs4 vs3 vss rppd w=1u l=5.2u
-xrs3 vs3 vs2 vss rppd w=1u l=5.2u
-xrs2 vs2 vs1 vss rppd w=1u l=5.2u
-xrs1 vs1 dref vss rppd w=1u l=5.2u
+xrs7 vset vtrip vss rppd w=1u l=3.8u
+xrs6 vtrip vs5 vss rppd w=1u l=3.8u
+xrs5 vs5 vs4 vss rppd w=1u l=3.8u
+xrs4 vs4 vs3 vss rppd w=1u l=3.8u
+xrs3 vs3 vs2 vss rppd w=1u l=3.8u
+xrs2 vs2 vs1 vss rppd w=1u l=3.8u
+xrs1 vs1 dref vss rppd w=1u l=3.8u
 
 * amplitude error amplifier
 * det and vset sit one vbe below vdd, too high for a pmos pair at the fast

@@ -13,8 +13,8 @@ xtap3n c3n inn cap_cmim w=2.2u l=2.2u
 xtap4n c4n inn cap_cmim w=2.2u l=2.2u
 
 * base bias
-* the feed is switched off and the bases are pulled to vss while buf_en is low,
-* because the tail leaks about 15 uA at the fast corner and 125 C with its gate at vss.
+* the feed is switched off and the bases pulled to vss while buf_en is low,
+* since the tail leaks about 15 ua at fast and 125 c with its gate at vss
 xsupply feed enb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xrquiet feed quiet vss rppd w=1u l=1.66u b=0
 xcquiet quiet vss cap_cmim w=20u l=20u
@@ -40,9 +40,9 @@ xtail9 tail tailgate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=
 xtail10 tail tailgate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 
 * tail bias
-* vbn drives only xref, and buf_en opens the mirror output rather than the reference
-* branch, so turning the buffer on does not kick the shared bias line. xref therefore
-* draws 50 uA whenever vbn is up.
+* vbn drives only xref, and buf_en opens the mirror output rather than the
+* reference branch, so turning the buffer on does not kick the shared bias
+* line; xref draws 50 ua whenever vbn is up
 xref pgate vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xpmirror mirrord pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u

@@ -3,8 +3,9 @@
 .subckt tutqo_det vdd vss c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref
 
 * detector followers, one equal tap per collector
-* Nx=1 keeps each tap near 5 fF. At fast, 125 C the average VCE falls to
-* about 0.36 V at A = 0.3 V, a little under the fitted range of the model.
+* nx=1 keeps each tap near 5 ff
+* at fast and 125 c the mean vce falls to about 0.36 v at a 0.3 v amplitude,
+* a little under the model's fitted range
 xdet1p vdd c1p det vss npn13G2 Nx=1
 xdet1n vdd c1n det vss npn13G2 Nx=1
 xdet2p vdd c2p det vss npn13G2 Nx=1
@@ -25,11 +26,9 @@ xdetsink det vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 xhold det vdd cap_cmim w=13u l=13u
 
 * reference followers
-* A full copy of the detector followers and sink is used, so that det and
-* dref see the same devices at the same current and the same sink drain
-* voltage at A = 0. The bases sit at vdd rather than at the collector DC
-* level, so the collector feed drop appears one for one as a negative
-* offset of det - dref.
+* a full copy of the detector side, so that det and dref match at zero
+* amplitude; the bases sit at vdd, so the few mv of collector feed drop
+* appear as a negative offset of det - dref
 xref1 vdd vdd dref vss npn13G2 Nx=1
 xref2 vdd vdd dref vss npn13G2 Nx=1
 xref3 vdd vdd dref vss npn13G2 Nx=1
@@ -43,15 +42,14 @@ xref8 vdd vdd dref vss npn13G2 Nx=1
 xrefsink dref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* reference sink, 20 uA of the vref string
+* reference sink, 20 ua of the vref string
 xstringsink dref vbn vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
 + as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * reference hold capacitor
-* det and dref both float up near vdd in power-down. Equal capacitance per
-* sink current lets them slew down together at enable, so det - dref stays
-* small while det settles. The plate is a little larger than the hold
-* capacitor to stand in for the load on det.
+* det and dref float up near vdd in power-down, and equal capacitance per
+* sink current lets them slew down together at enable; the plate is a
+* little larger than the hold capacitor to stand in for the load on det
 xholdref dref vdd cap_cmim w=13.9u l=13.9u
 
 .ends tutqo_det
