@@ -3,7 +3,7 @@
 export TMPDIR := /tmp
 CONFIG := signoff/tutqo.toml
 
-.PHONY: all seq wake test signoff clean
+.PHONY: all seq wake test signoff plot clean
 
 all: seq
 
@@ -22,6 +22,11 @@ test: seq
 
 signoff: seq
 	signoff run $(CONFIG)
+
+# doc/wake_typical.png from the typical wake run of the last sign-off
+plot:
+	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
+		"wake at typical, schematic, signoff run of the whole configuration"
 
 clean:
 	rm -rf build

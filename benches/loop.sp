@@ -18,7 +18,7 @@ iib 0 ibias pwl(0 100u 24n 100u 24.1n 110u)
 vvt vts 0 0.55
 rvt vts vtune 1k
 cvt vtune 0 1p
-vb0 b0s 0 {vdd}
+vb0 b0s 0 0
 rb0 b0s band0 1k
 vb1 b1s 0 0
 rb1 b1s band1 1k
@@ -27,7 +27,7 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-vkick kick 0 pwl(0 0 4n 0 4.005n 1 4.025n 1 4.03n 0)
+vkick kick 0 pwl(0 0 9n 0 9.005n 1 9.025n 1 9.03n 0)
 gk1 c1n c1p kick 0 2m
 gk2 c2n c2p kick 0 2m
 gk3 c3n c3p kick 0 2m
@@ -44,14 +44,15 @@ let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
 meas tran before avg dd from=22n to=24n
 meas tran after avg dd from=34n to=36n
 let peak = before
-let start = 24e-9
-while start lt 36e-9
+let count = 0
+while count lt 24
+  let start = 24e-9 + count*0.5e-9
   let stop = start + 0.5e-9
   meas tran window avg dd from=$&start to=$&stop
   if window gt peak
     let peak = window
   end
-  let start = stop
+  let count = count + 1
 end
 let overshoot_pct = 100*(peak - after)/(after - before)
 let step_mv = (after - before)*1e3

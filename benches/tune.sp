@@ -10,7 +10,7 @@ vload vload 0 1.08
 ven ens 0 pwl(0 0 0.5n 0 0.56n {vdd})
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-vch chs 0 pwl(0 {vdd} 6n {vdd} 6.06n 0)
+vch chs 0 pwl(0 {vdd} 10n {vdd} 10.06n 0)
 rch chs cha 200
 xch charge cha vdrv 0 sg13g2_buf_1
 vbe bes 0 pwl(0 0 0.5n 0 0.56n {vdd})
@@ -31,8 +31,9 @@ xdut vdd 0 en charge buf_en ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo_analog
 xload outp outn vload 0 divider_load
 
-* in-phase kick once the tails are up, so every point starts at once
-vkick kick 0 pwl(0 0 7n 0 7.005n 1 7.025n 1 7.03n 0)
+* in-phase kick once the tails are up at every corner, so every point starts
+* at once
+vkick kick 0 pwl(0 0 10n 0 10.005n 1 10.025n 1 10.03n 0)
 gk1 c1n c1p kick 0 2m
 gk2 c2n c2p kick 0 2m
 gk3 c3n c3p kick 0 2m
@@ -55,14 +56,14 @@ foreach code 0 1 2 3
     end
     alterparam vt = 0.$end
     reset
-    tran 2p 12n 0 3p
+    tran 2p 16n 0 3p
     let dd = v(c1p)-v(c1n)
-    meas tran ta when dd=0 rise=1 from=11n
-    meas tran tb when dd=0 rise=17 from=11n
+    meas tran ta when dd=0 rise=1 from=15n
+    meas tran tb when dd=0 rise=17 from=15n
     let f = 16/(tb-ta)/1e9
     let dout = v(outp)-v(outn)
-    meas tran ohi max dout from=11n to=12n
-    meas tran olo min dout from=11n to=12n
+    meas tran ohi max dout from=15n to=16n
+    meas tran olo min dout from=15n to=16n
     let vpp = ohi-olo
     echo "f_ghz_$code$end = $&f"
     echo "vpp_$code$end = $&vpp"

@@ -23,6 +23,8 @@ far. Figures are from schematic simulations.
      - blocking
      - The tails are regulated so that det - dref equals Vref (20 uA in
        seven rppd units), and the comparator trips at the tap six units up.
+       The loop error is up to about 90 mV, which moves the trip point
+       against the final amplitude.
      - rows ready_early and lock_ready; wake and lock at the passive
        corners crossed with each transistor corner, bands 0 and 3
      - ready_early and lock_ready run in the sign-off at its corners. The
@@ -41,8 +43,9 @@ far. Figures are from schematic simulations.
    * - DR3
      - Loop gain budgeted at -40 C fell to 0.4 to 0.9 at slow, 125 C.
      - blocking
-     - The error amplifier holds the tails at a 6 mA start-up maximum until
-       the amplitude arrives.
+     - The error amplifier holds the tails at their start-up maximum until
+       the amplitude arrives, about 4 mA at slow, -40 C and 13 mA at fast,
+       125 C, set by a replica a quarter of a tail.
      - a printed loop-gain figure at slow, 125 C and fast, -40 C; lock rows
        at 125 C
      - lock rows run at slow, -40 and 125 C in the sign-off. No loop-gain
@@ -73,7 +76,9 @@ far. Figures are from schematic simulations.
      - At slow, -40 C the conducting HBT saturated and clamped the
        amplitude under the threshold.
      - blocking
-     - Vref of 0.22 V holds the single-ended amplitude near 0.25 V.
+     - Vref of 0.165 V sets the regulated amplitude. The amplifier is
+       proportional only, so the amplitude still moves with corner (0.23 V
+       a side at slow, -40 C and 0.30 V at typical in the wake runs).
      - vce_min and amplitude printed by the wake bench at slow, -40 C
      - The wake bench prints vce_min_v and amp_v at every corner it runs.
    * - DR7

@@ -29,17 +29,17 @@ xpref vbp vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u 
 xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference string, 20u through 7 equal rppd units from dref, vref near 0.15 v
+* reference string, 20u through 7 equal rppd units from dref, vref near 0.13 v
 * keeps det low enough for the pmos pair at the fast corner
 * the trip point sits at 6/7 of vref, near 88% of the final amplitude
 xistr vset vbp vdd vdd sg13_lv_pmos w=7.68u l=0.3u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u
-xrs7 vset vtrip vss rppd w=1u l=3.8u
-xrs6 vtrip vs5 vss rppd w=1u l=3.8u
-xrs5 vs5 vs4 vss rppd w=1u l=3.8u
-xrs4 vs4 vs3 vss rppd w=1u l=3.8u
-xrs3 vs3 vs2 vss rppd w=1u l=3.8u
-xrs2 vs2 vs1 vss rppd w=1u l=3.8u
-xrs1 vs1 dref vss rppd w=1u l=3.8u
+xrs7 vset vtrip vss rppd w=1u l=3u
+xrs6 vtrip vs5 vss rppd w=1u l=3u
+xrs5 vs5 vs4 vss rppd w=1u l=3u
+xrs4 vs4 vs3 vss rppd w=1u l=3u
+xrs3 vs3 vs2 vss rppd w=1u l=3u
+xrs2 vs2 vs1 vss rppd w=1u l=3u
+xrs1 vs1 dref vss rppd w=1u l=3u
 
 * amplitude error amplifier
 * det and vset sit one vbe below vdd, too high for a pmos pair at the fast
@@ -70,7 +70,15 @@ xpno eab pdet vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u 
 * replica through a 1:5 mirror, so the line slews at up to 2 ma
 * short channels keep the mirror's gate small enough to wake in about 1 ns
 xmbd eab eab vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmbo vgd eab vdd vdd sg13_lv_pmos w=800u l=0.13u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
+xmbo vgd eab mbs vdd sg13_lv_pmos w=800u l=0.13u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
+* series switch, since even with its gate at vdd the 800u device leaks
+* several ua at ff and 125 c
+xmbs mbs enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+
+* the wide output mirror leaks about 25 ua at ff and 125 c unless its gate
+* sits right at vdd, so both mirror gates are pulled up in power-down
+xeaboff eab en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xeaaoff eaa en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * matching load on the det side
 xmad eaa eaa vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
