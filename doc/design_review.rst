@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in
-it. The table keeps each finding with its failing case, its severity, the
-fix as built, the run or test that covers it, and what of that has run so
-far. Figures are from schematic simulations.
+The design review of the plan found the faults below, each with a failing
+case. The table keeps each finding with its severity, the fix as built, the
+run or test that covers it, and what of that has run so far. Figures are
+from schematic simulations.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,13 @@ far. Figures are from schematic simulations.
      - blocking
      - The tails are regulated so that det - dref equals Vref (20 uA in
        seven rppd units), and the comparator trips at the tap six units up.
-       The loop error is up to about 90 mV, which moves the trip point
-       against the final amplitude.
+       The proportional loop leaves an error of several tens of mV, which
+       moves the trip point against the final amplitude.
      - rows ready_early and lock_ready; wake and lock at the passive
        corners crossed with each transistor corner, bands 0 and 3
-     - ready_early and lock_ready run in the sign-off at its corners. The
-       crossed passive corners have not been run.
+     - In the sign-off, ready_early is met at typical and slow and gives no
+       figure at fast, and lock_ready gives no figure. The crossed passive
+       corners have not been run.
    * - DR2
      - The detector gives about 71% of the amplitude, so a threshold at 80%
        of the amplitude was never crossed.
@@ -48,8 +49,9 @@ far. Figures are from schematic simulations.
        125 C, set by a replica a quarter of a tail.
      - a printed loop-gain figure at slow, 125 C and fast, -40 C; lock rows
        at 125 C
-     - lock rows run at slow, -40 and 125 C in the sign-off. No loop-gain
-       figure is printed yet.
+     - The lock rows run at slow, -40 and 125 C in the sign-off and give no
+       figure, because in band 3 the start-up maximum does not reach the
+       regulated amplitude. No loop-gain figure is printed yet.
    * - DR4
      - Mode 3 starts once the mode-1 gain passes about 1.3, and a
        (+, +, +, -) start puts energy into it.
@@ -71,14 +73,13 @@ far. Figures are from schematic simulations.
        3.5 pF.
      - row bias_start at every corner with the real sequencer driving
        charge
-     - bias_start runs in the sign-off at its corners.
+     - bias_start runs in the sign-off and is unmet, 9.7 ns at slow.
    * - DR6
      - At slow, -40 C the conducting HBT saturated and clamped the
        amplitude under the threshold.
      - blocking
-     - Vref of 0.165 V sets the regulated amplitude. The amplifier is
-       proportional only, so the amplitude still moves with corner (0.23 V
-       a side at slow, -40 C and 0.30 V at typical in the wake runs).
+     - Vref of 0.133 V sets the regulated amplitude. The amplifier is
+       proportional only, so the amplitude still moves with corner.
      - vce_min and amplitude printed by the wake bench at slow, -40 C
      - The wake bench prints vce_min_v and amp_v at every corner it runs.
    * - DR7
@@ -88,8 +89,8 @@ far. Figures are from schematic simulations.
      - The bases are fed from a switched source in tutqo_bias that sits at
        VSS in power-down.
      - row pd_current, with the base voltage printed
-     - pd_current runs in the sign-off at fast, and the pd bench prints
-       vbb_pd_mv.
+     - pd_current is met in the sign-off, 7.5 uA at fast, and the pd bench
+       prints vbb_pd_mv.
    * - DR8
      - Initial tank voltages set at t = 0 decayed long before the tails
        conducted, and the sequencer had no reset.
@@ -115,8 +116,9 @@ far. Figures are from schematic simulations.
      - The buffer pair is AC-coupled from equal taps and biased near VDD.
      - row out_swing at slow, -40 C, with the buffer and load operating
        points printed
-     - out_swing runs in the sign-off. The wake bench prints the buffer's
-       tail and output common mode and the load's tail.
+     - out_swing is unmet at slow, where the cores in bands 1 to 3 have
+       barely started by the end of the tune run. The wake bench prints the
+       buffer's tail and output common mode and the load's tail.
    * - DR11
      - The bench table added to 103 CPU minutes, not 95.
      - minor

@@ -109,9 +109,11 @@ amplifier has the headroom to steer fully, so the loop settles far above
 Vref. The amplifier's gain is proportional only, and its transfer spans
 about 140 mV either side of Vref at every corner.
 
-Fix so far: Vref was lowered from 0.22 to 0.165 V, which keeps det within
-the PMOS pair's range. An integrating error amplifier, which would remove
-the loop error at every corner, is not built yet.
+Fix so far: Vref was lowered from 0.22 to 0.165 V and then to 0.133 V, which
+keeps det within the PMOS pair's range and lowers the amplitude at every
+corner. An integrating error amplifier, which would remove the loop error at
+every corner, is not built yet. The start-up overshoot at fast, -40 C still
+takes the peak collector-emitter voltage over 1.5 V.
 
 Bias lines slow to wake at slow, -40 C
 --------------------------------------
@@ -122,8 +124,24 @@ rails, and the tails reach the start-up level only after about 9 ns. Start-up
 kick capacitors from the enable edges were tried and did not help, because
 the IBIAS diode absorbs the injected charge.
 
-Not fixed yet. The wake time at slow, -40 C is 18.6 ns against the 20 ns
-limit, with little margin.
+Not fixed yet. The fix is to keep vbn alive in power-down from the IBIAS
+diode, whose current is not supply current, and to switch each mirror's
+drain instead of its gate. It touches the bias, detector, comparator and
+buffer.
+
+Slow corner short of gain in the lower bands
+--------------------------------------------
+
+Seen in the tune and lock benches at slow: with the bank switches on, the
+tank Q falls from 23 in band 0 to 14.6 in band 3, and the tails, in triode
+with about 0.15 V of drain at -40 C, reach only about 4.3 mA. In band 3 the
+amplitude then settles near 0.19 V a side, under the regulated amplitude,
+so the loop stays at its maximum and READY never rises. Because the tails
+wake late at slow, the lock bench's kick also comes before the tails are
+up, and the cores start only from its residue.
+
+Not fixed yet. Wider bank switches, the faster bias wake-up above and an
+integrating error amplifier are the candidates.
 
 Buffer tail gate loaded the bias line
 -------------------------------------
@@ -143,3 +161,19 @@ Seen in the detector's own bench: with 200 uA of sink the block leaked
 first, and later raised to 220 uA in all for a faster wake-up, which the
 2.5 uA share of the buffer, detector and comparator in the power-down
 budget allows. The pd bench holds the whole macro to the 10 uA limit.
+
+Simulator stops at the fast corner
+----------------------------------
+
+Seen in the wake bench at fast, 1.32 V, 125 C in the sign-off run: ngspice
+stops with "timestep too small" in a core npn13G2 at 6.2 ns, while the
+amplitude overshoots after start-up. An earlier version with Vref at
+0.165 V ran through at the same corner, with a peak collector-emitter
+voltage of 1.51 V.
+
+Cause: the npn13G2 model with self-heating loses convergence at the large
+swing and current of the start-up overshoot at 125 C.
+
+Not fixed yet. A smaller start-up maximum at the fast corner, which needs
+the tails to carry their current with less drain voltage at slow, would
+remove the overshoot.
