@@ -69,8 +69,10 @@ from schematic simulations.
        in 3 ns.
      - blocking
      - The amplifier's output mirror gives up to 2 mA into the line, and the
-       loop filter is bypassed while charge is high. The line carries about
-       3.5 pF.
+       loop filter is bypassed while charge is high. The line carries the
+       four 480 um tails and the 1 pF filter capacitor, about 5 pF by gate
+       area against the 6 pF budget; that figure is estimated, not
+       simulated.
      - row bias_start at every corner with the real sequencer driving
        charge
      - bias_start runs in the sign-off and is unmet, 9.7 ns at slow.

@@ -84,12 +84,12 @@ xeaaoff eaa en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmad eaa eaa vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * tail replica, a quarter of a tail, so the full 2 ma sets an 8 ma start-up
-* maximum in saturation, and still near 5 ma with the tails in triode at
+* maximum in saturation, and about 4.3 ma with the tails in triode at
 * slow and -40 c
 xrep vgd vgd vss vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u
 
 * loop filter into the tail gate line
-* 2k with the 1p and the tail gates, about 7 ns, is the loop's dominant pole
+* 2k with the 1p and the tail gates, roughly 10 ns, is the loop's dominant pole
 xrf vgd vg vss rppd w=1u l=7.4u
 xcf vg vss cap_cmim w=26u l=26u
 
