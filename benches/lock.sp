@@ -27,9 +27,10 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-* kick at 9 ns, while charge is still high at every corner
+* kick at 7 ns, once the tails sit at their start-up maximum and while charge
+* is still high at every corner
 * unequal currents into the four ports, core 3 anti-phase
-vkick kick 0 pwl(0 0 9n 0 9.005n 1 9.025n 1 9.03n 0)
+vkick kick 0 pwl(0 0 7n 0 7.005n 1 7.025n 1 7.03n 0)
 gk1 c1n c1p kick 0 2.0m
 gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
@@ -37,6 +38,11 @@ gk4 c4n c4p kick 0 1.1m
 
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(kick)
++ v(xdut.buf_en)
++ @q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
 tran 1p 28n 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
@@ -44,10 +50,17 @@ let d3 = v(c3p)-v(c3n)
 let d4 = v(c4p)-v(c4n)
 let en = v(en)
 let ready = v(ready)
+let buf_en = v(xdut.buf_en)
 let kick = v(kick)
+
+* tail currents from the two emitters of each core
+let i1 = -@q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
+let i2 = -@q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
+let i3 = -@q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
+let i4 = -@q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lock.dat d1 d2 d3 d4 en ready kick
+wrdata lock.dat d1 d2 d3 d4 en ready buf_en kick i1 i2 i3 i4
 .endc
 .end

@@ -64,10 +64,11 @@ let d3 = v(c3p)-v(c3n)
 let d4 = v(c4p)-v(c4n)
 let en = v(en)
 let ready = v(ready)
+let buf_en = v(xdut.buf_en)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat d1 d2 d3 d4 en ready
+wrdata wake.dat d1 d2 d3 d4 en ready buf_en
 
 * peak collector-emitter voltage of every npn13g2, whole run
 let hi1 = (v(c1p)+v(c1n)+abs(v(c1p)-v(c1n)))/2

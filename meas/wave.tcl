@@ -127,6 +127,22 @@ proc wave::amplitude {t v from to} {
     return [expr {($high - $low) / 2.0}]
 }
 
+# largest magnitude in a window
+proc wave::peak {t v from to} {
+    set high 0.0
+    set count 0
+    foreach ti $t vi $v {
+        if {$ti >= $from && $ti <= $to} {
+            if {abs($vi) > $high} {set high [expr {abs($vi)}]}
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "wave: fewer than two points between $from and $to"
+    }
+    return $high
+}
+
 # mean period from rising zero crossings
 proc wave::period {t v from to} {
     set times [wave::crossings $t $v 0.0 rise $from $to]
@@ -172,13 +188,12 @@ proc wave::phases {t traces from to} {
 proc wave::spread {phases} {
     set sorted [lsort -real $phases]
     set count [llength $sorted]
-    set gap 0.0
     set widest 0.0
     for {set i 0} {$i < $count} {incr i} {
         set a [lindex $sorted $i]
         set b [lindex $sorted [expr {($i + 1) % $count}]]
         set step [expr {$b - $a}]
-        if {$step < 0} {set step [expr {$step + 360.0}]}
+        if {$i == $count - 1} {set step [expr {$step + 360.0}]}
         if {$step > $widest} {set widest $step}
     }
     if {$count < 2} {
@@ -225,11 +240,23 @@ proc wave::macro_figures {data vdd window} {
         error "wave: ready falls again at [lindex $falls 0] before the end of the final window"
     }
 
+    # the buffer must have been on for a nanosecond before the window opens
+    set bufen [wave::column $data buf_en]
+    set tbuf [wave::first_crossing $t $bufen $half rise $tready]
+    if {$tbuf > $tstart - 1e-9} {
+        error "wave: buf_en rises at $tbuf, less than 1 ns before the final window at $tstart"
+    }
+    set drops [wave::crossings $t $bufen $half fall $tbuf [expr {$tend - 0.1e-9}]]
+    if {[llength $drops]} {
+        error "wave: buf_en falls at [lindex $drops 0] before the end of the final window"
+    }
+
     set period [wave::period $t [lindex $cores 0] $tstart $tend]
     set phases [wave::phases $t $cores $tstart $tend]
 
     set finals {}
     set ratios {}
+    set envelopes {}
     foreach v $cores {
         set final [wave::amplitude $t $v $tstart $tend]
         if {$final <= 0} {
@@ -238,6 +265,7 @@ proc wave::macro_figures {data vdd window} {
         set before [wave::amplitude $t $v [expr {$tready - $period}] $tready]
         lappend finals $final
         lappend ratios [expr {$before / $final}]
+        lappend envelopes [expr {[wave::peak $t $v $ten $tstart] / $final}]
     }
 
     return [dict create \
@@ -247,6 +275,7 @@ proc wave::macro_figures {data vdd window} {
         phase_deg [wave::spread $phases] \
         amp_ratio [expr {[wave::minimum $finals] / [wave::maximum $finals]}] \
         amp_v [wave::minimum $finals] \
+        envelope [wave::maximum $envelopes] \
         period_ps [expr {$period * 1e12}] \
         phases $phases]
 }
@@ -267,4 +296,69 @@ proc wave::kick_pattern {data} {
     lassign $values v1 v2 v3 v4
     set pattern [expr {$v1 > 0 && $v2 > 0 && $v4 > 0 && $v3 < 0}]
     return [dict create ok $pattern values $values time $tkick]
+}
+
+# tail currents where the lock bench's kick starts: i1..i4 in amperes, each
+# settled within 5% over the half nanosecond before
+proc wave::kick_tails {data} {
+    set t [wave::time $data]
+    set kick [wave::column $data kick]
+    set high [wave::maximum $kick]
+    if {$high <= 0} {
+        error "wave: the kick never fires"
+    }
+    set tkick [wave::first_crossing $t $kick [expr {$high / 2.0}] rise]
+    set currents {}
+    foreach k {1 2 3 4} {
+        set i [wave::column $data i$k]
+        set now [wave::at $t $i $tkick]
+        set earlier [wave::at $t $i [expr {$tkick - 0.5e-9}]]
+        if {$now <= 0} {
+            error "wave: tail $k carries no current at the kick"
+        }
+        if {abs($now - $earlier) > 0.05 * $now} {
+            error "wave: tail $k still moves from [format %.3g $earlier] to [format %.3g $now] A in the half nanosecond before the kick"
+        }
+        lappend currents $now
+    }
+    return $currents
+}
+
+# one point of the tune bench: frequency of d1 and the output swing over the
+# last nanosecond, refused unless both amplitudes held within 3% of the
+# nanosecond before
+proc wave::tune_point {data} {
+    set t [wave::time $data]
+    set tend [lindex $t end]
+    set tstart [expr {$tend - 1e-9}]
+    set figures [dict create]
+    foreach name {d1 dout} {
+        set v [wave::column $data $name]
+        set final [wave::amplitude $t $v $tstart $tend]
+        set before [wave::amplitude $t $v [expr {$tstart - 1e-9}] $tstart]
+        if {$final <= 0 || abs($final - $before) > 0.03 * $final} {
+            error "wave: $name has not settled, [format %.4g $before] V then [format %.4g $final] V"
+        }
+        dict set figures $name $final
+    }
+    set period [wave::period $t [wave::column $data d1] [expr {$tend - 2e-9}] $tend]
+    return [dict create f_ghz [expr {1e-9 / $period}] vpp [expr {2.0 * [dict get $figures dout]}]]
+}
+
+# figures of the tune bench from its eight points, keyed by band code and
+# tuning end (2 for 0.2 V, 9 for 0.9 V)
+proc wave::tune_figures {points} {
+    foreach key {02 09 12 19 22 29 32 39} {
+        if {![dict exists $points $key]} {
+            error "wave: no tune point $key"
+        }
+        set f($key) [dict get $points $key f_ghz]
+        lappend swings [dict get $points $key vpp]
+    }
+    set overlaps [list [expr {$f(19) - $f(02)}] [expr {$f(29) - $f(12)}] [expr {$f(39) - $f(22)}]]
+    return [dict create \
+        fmin_ghz $f(32) \
+        fmax_ghz $f(09) \
+        overlap_mhz [expr {1e3 * [wave::minimum $overlaps]}] \
+        out_vpp [wave::minimum $swings]]
 }

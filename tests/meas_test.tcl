@@ -37,27 +37,35 @@ proc fails {name script pattern} {
     }
 }
 
-# a wake-up: en rises at ten, each core grows linearly from 0 at ten to its
-# final amplitude at tgrow, with its own lag in degrees, ready rises at
-# tready, en falls at toff
+# a wake-up: en rises at ten, each core grows linearly from 0 at ten to peak
+# times its final amplitude at tgrow and returns to its final amplitude 1 ns
+# later, with its own lag in degrees; ready rises at tready, buf_en at tbuf
+# (2 ns after ready unless given), en falls at toff; with a kick, the tails
+# i1..i4 ramp to 8 mA between ten and tailup
 proc trace {path args} {
     array set p {
         f 19.125e9 step 1e-12 stop 30e-9 vdd 1.2
-        ten 2e-9 tgrow 12e-9 tready 9.5e-9 toff 26e-9
-        lags {0 0 0 0} finals {0.3 0.3 0.3 0.3} kick {}
+        ten 2e-9 tgrow 12e-9 tready 9.5e-9 toff 26e-9 peak 1.0
+        lags {0 0 0 0} finals {0.3 0.3 0.3 0.3} kick {} tailup 2.5e-9
     }
     array set p $args
+    if {![info exists p(tbuf)]} {
+        set p(tbuf) [expr {$p(tready) + 2e-9}]
+    }
     set f [open $path w]
-    set header "time d1 d2 d3 d4 en ready"
-    if {$p(kick) ne ""} {append header " kick"}
+    set header "time d1 d2 d3 d4 en ready buf_en"
+    if {$p(kick) ne ""} {append header " kick i1 i2 i3 i4"}
     puts $f $header
     set pi 3.141592653589793
     set count [expr {int(round($p(stop) / $p(step)))}]
     for {set i 0} {$i <= $count} {incr i} {
         set t [expr {$i * $p(step)}]
-        set share [expr {($t - $p(ten)) / ($p(tgrow) - $p(ten))}]
+        if {$t < $p(tgrow)} {
+            set share [expr {$p(peak) * ($t - $p(ten)) / ($p(tgrow) - $p(ten))}]
+        } else {
+            set share [expr {$p(peak) + (1.0 - $p(peak)) * min(1.0, ($t - $p(tgrow)) / 1e-9)}]
+        }
         if {$share < 0} {set share 0.0}
-        if {$share > 1} {set share 1.0}
         set row [list $t]
         foreach lag $p(lags) final $p(finals) {
             set sign 1.0
@@ -70,14 +78,44 @@ proc trace {path args} {
         if {[info exists p(tdrop)] && $t >= $p(tdrop) && $t < $p(tdrop) + 2e-9} {
             set ready 0.0
         }
-        lappend row $en $ready
+        set bufen [expr {($t >= $p(tbuf) && $t < $p(toff)) ? $p(vdd) : 0.0}]
+        lappend row $en $ready $bufen
         if {$p(kick) ne ""} {
             lappend row [expr {($t >= 3e-9 && $t < $p(kick)) ? 1.0 : 0.0}]
+            set tail [expr {8e-3 * min(1.0, max(0.0, ($t - $p(ten)) / ($p(tailup) - $p(ten))))}]
+            lappend row $tail $tail $tail $tail
         }
         puts $f [join $row " "]
     }
     close $f
     return $path
+}
+
+# one tune point: d1 and dout at frequency f, amplitudes a1 and aout, each
+# growing by grow per nanosecond
+proc tune_trace {path args} {
+    array set p {f 19.0e9 a1 0.3 aout 0.2 grow 0.0 step 1e-12 stop 4e-9}
+    array set p $args
+    set f [open $path w]
+    puts $f "time d1 dout"
+    set pi 3.141592653589793
+    set count [expr {int(round($p(stop) / $p(step)))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $p(step)}]
+        set envelope [expr {1.0 + $p(grow) * $t * 1e9}]
+        set phase [expr {2 * $pi * $p(f) * $t}]
+        puts $f [format "%.6e %.6e %.6e" $t [expr {$p(a1) * $envelope * sin($phase)}] [expr {$p(aout) * $envelope * sin($phase + 0.3)}]]
+    }
+    close $f
+    return $path
+}
+
+proc tune_points {frequencies swings} {
+    set points [dict create]
+    foreach key {02 09 12 19 22 29 32 39} f $frequencies vpp $swings {
+        dict set points $key [dict create f_ghz $f vpp $vpp]
+    }
+    return $points
 }
 
 proc figure {path name {window enfall} {vdd 1.2}} {
@@ -117,11 +155,47 @@ set v {0 1 0 1 0}
 check "rising edge" {wave::crossings $t $v 0.5 rise} {0.5 2.5}
 check "falling edge" {wave::crossings $t $v 0.5 fall} {1.5 3.5}
 
+# envelope over the final amplitude
+set path [trace [file join $scratch envelope.dat] peak 1.4]
+check "start-up envelope 1.4 times the final amplitude" {figure $path envelope} 1.4 0.01
+check "a plain ramp has no overshoot" {figure [file join $scratch ready.dat] envelope} 1.0 0.01
+
+# buf_en before the final window
+set path [trace [file join $scratch bufen.dat] tready 9.5e-9 tbuf 20e-9]
+check "buf_en 5 ns before the window, cores exactly in phase" {figure $path phase_deg} 0.0 0.2
+set path [trace [file join $scratch late_bufen.dat] tready 9.5e-9 tbuf 24.5e-9]
+fails "buf_en rising half a nanosecond before the window" {figure $path phase_deg} "*less than 1 ns before the final window*"
+set path [trace [file join $scratch no_bufen.dat] tready 9.5e-9 tbuf 99e-9]
+fails "buf_en never rising" {figure $path phase_deg} "*no rise crossing*"
+
 # kick pattern
 set path [trace [file join $scratch kick.dat] lags {0 0 180 0} kick 3.02e-9 toff 40e-9]
 check "kick pattern with core 3 anti-phase" {dict get [wave::kick_pattern [wave::read $path]] ok} 1
 set path [trace [file join $scratch nokick.dat] lags {0 180 0 0} kick 3.02e-9 toff 40e-9]
 check "kick pattern with core 2 anti-phase is refused" {dict get [wave::kick_pattern [wave::read $path]] ok} 0
+
+# tails at the kick
+set path [trace [file join $scratch kick.dat] lags {0 0 180 0} kick 3.02e-9 toff 40e-9]
+check "tail current at the kick" {format %.4f [lindex [wave::kick_tails [wave::read $path]] 0]} 0.0080
+set path [trace [file join $scratch early_kick.dat] lags {0 0 180 0} kick 3.02e-9 toff 40e-9 tailup 3.4e-9]
+fails "kick while the tails still ramp" {wave::kick_tails [wave::read $path]} "*still moves*"
+
+# tune points
+set path [tune_trace [file join $scratch tune_settled.dat] f 19.0e9 a1 0.3 aout 0.2]
+check "tune frequency" {dict get [wave::tune_point [wave::read $path]] f_ghz} 19.0 0.001
+check "tune output swing peak to peak" {dict get [wave::tune_point [wave::read $path]] vpp} 0.4 0.002
+set path [tune_trace [file join $scratch tune_growing.dat] grow 0.05]
+fails "amplitude still growing 5% a nanosecond" {wave::tune_point [wave::read $path]} "*has not settled*"
+set points [tune_points {18.70 19.60 18.95 19.80 19.20 20.05 19.45 20.30} {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}]
+check "lowest frequency from band 3 at 0.2 V" {dict get [wave::tune_figures $points] fmin_ghz} 19.45 1e-9
+check "highest frequency from band 0 at 0.9 V" {dict get [wave::tune_figures $points] fmax_ghz} 19.60 1e-9
+set points [tune_points {19.50 20.00 19.00 19.60 18.80 19.10 18.60 18.90} {0.5 0.4 0.5 0.5 0.5 0.5 0.5 0.5}]
+check "smallest overlap, first pair" {dict get [wave::tune_figures $points] overlap_mhz} 100.0 1e-6
+check "smallest swing, second point" {dict get [wave::tune_figures $points] out_vpp} 0.4 1e-9
+set points [tune_points {19.50 20.20 19.00 19.80 18.80 19.10 18.90 18.85} {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.35}]
+check "smallest overlap, last pair" {dict get [wave::tune_figures $points] overlap_mhz} 50.0 1e-6
+check "smallest swing, last point" {dict get [wave::tune_figures $points] out_vpp} 0.35 1e-9
+fails "a tune point missing" {wave::tune_figures [dict remove $points 22]} "wave: no tune point 22"
 
 # missing or garbled input
 fails "missing file" {wave::read [file join $scratch none.dat]} "wave: no waveform file*"

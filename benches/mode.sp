@@ -1,0 +1,79 @@
+* mode: mode-1 resonance of the powered-down macro, driven in phase at the four ports
+.include spice/tutqo.spice
+.include benches/divider_load.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vload vload 0 1.08
+
+* enable held low, clock still
+ven ens 0 0
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+vclk clks 0 0
+rclk clks clka 200
+xclk clk clka vdrv 0 sg13g2_buf_1
+
+* band 0 at the top of the tuning range
+iib 0 ibias 100u
+vvt vts 0 0.9
+rvt vts vtune 1k
+cvt vtune 0 1p
+vb0 b0s 0 0
+rb0 b0s band0 1k
+vb1 b1s 0 0
+rb1 b1s band1 1k
+
+xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
++ c1p c1n c2p c2n c3p c3n c4p c4n tutqo
+xload outp outn vload 0 divider_load
+
+* equal in-phase currents into the four ports, the mode-1 pattern
+iac1 c1n c1p dc 0 ac 1u
+iac2 c2n c2p dc 0 ac 1u
+iac3 c3n c3p dc 0 ac 1u
+iac4 c4n c4p dc 0 ac 1u
+
+.control
+ac lin 401 14e9 26e9
+let z1 = v(c1p)-v(c1n)
+let z2 = v(c2p)-v(c2n)
+let z3 = v(c3p)-v(c3n)
+let z4 = v(c4p)-v(c4n)
+let total = mag(z1)+mag(z2)+mag(z3)+mag(z4)
+let top = vecmax(total)
+meas ac fpeak when total=top
+let mode1_ghz = fpeak/1e9
+echo "mode1_ghz = $&mode1_ghz"
+
+* phase and magnitude of each port at the resonance
+let k = 0
+let count = length(total)
+while k lt count
+  if total[k] eq top
+    let at = k
+  end
+  let k = k + 1
+end
+let p1 = 180/pi*ph(z1[at])
+let p2 = 180/pi*ph(z2[at])
+let p3 = 180/pi*ph(z3[at])
+let p4 = 180/pi*ph(z4[at])
+let phases = vector(4)
+let phases[0] = p1
+let phases[1] = p2
+let phases[2] = p3
+let phases[3] = p4
+let spread_deg = vecmax(phases)-vecmin(phases)
+echo "spread_deg = $&spread_deg"
+let mags = vector(4)
+let mags[0] = mag(z1[at])
+let mags[1] = mag(z2[at])
+let mags[2] = mag(z3[at])
+let mags[3] = mag(z4[at])
+let amp_ratio = vecmin(mags)/vecmax(mags)
+echo "amp_ratio = $&amp_ratio"
+let port_ohm = mags[0]/1e-6
+echo "port_ohm = $&port_ohm"
+.endc
+.end
