@@ -2,27 +2,14 @@
 .include spice/tutqo.spice
 .include benches/divider_load.spice
 
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vload vload 0 1.08
+* band 0 at the top of the tuning range, clock still
+.param vt=0.9 code0=0 code1=0 clkon=0 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
 
-* enable held low, clock still
+* enable held low
 ven ens 0 0
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-vclk clks 0 0
-rclk clks clka 200
-xclk clk clka vdrv 0 sg13g2_buf_1
-
-* band 0 at the top of the tuning range
-iib 0 ibias 100u
-vvt vts 0 0.9
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 0
-rb0 b0s band0 1k
-vb1 b1s 0 0
-rb1 b1s band1 1k
 
 xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
@@ -35,6 +22,8 @@ iac3 c3n c3p dc 0 ac 1u
 iac4 c4n c4p dc 0 ac 1u
 
 .control
+* the shared tuning source carries the wake bench's noise input, silenced here
+alter vvt acmag = 0
 ac lin 401 14e9 26e9
 let z1 = v(c1p)-v(c1n)
 let z2 = v(c2p)-v(c2n)

@@ -2,28 +2,13 @@
 .include spice/tutqo.spice
 .include benches/divider_load.spice
 
-* supplies: the macro, the bench drivers and the next stage apart
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vload vload 0 1.08
+.param vt=0.9 code0=0 code1=0 clkon=1 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
 
-* 500 mhz clock and enable through the kit's buffer
-vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
-rclk clks clka 200
-xclk clk clka vdrv 0 sg13g2_buf_1
+* enable through the kit's buffer, falling at the end
 ven ens 0 pwl(0 0 1n 0 1.06n {vdd} 26n {vdd} 26.06n 0)
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-
-* bias current, tuning voltage and band code 0
-iib 0 ibias 100u
-vvt vts 0 dc 0.9 ac 1
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 0
-rb0 b0s band0 1k
-vb1 b1s 0 0
-rb1 b1s band1 1k
 
 xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo

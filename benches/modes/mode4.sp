@@ -1,0 +1,39 @@
+* mode4: start from a pure mode-4 pattern (+ - - +)
+.include spice/tutqo.spice
+.include benches/divider_load.spice
+
+.param vt=0.2 code0=1 code1=1 clkon=1 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
+
+ven ens 0 pwl(0 0 1n 0 1.06n {vdd})
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+
+xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
++ c1p c1n c2p c2n c3p c3n c4p c4n tutqo
+xload outp outn vload 0 divider_load
+
+* equal kicks in the mode-4 pattern once the tails are up
+vkick kick 0 pwl(0 0 7n 0 7.005n 1 7.025n 1 7.03n 0)
+gk1 c1n c1p kick 0 2m
+gk2 c2p c2n kick 0 2m
+gk3 c3p c3n kick 0 2m
+gk4 c4n c4p kick 0 2m
+
+.control
+save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
++ v(xdut.buf_en) i(vdd) v(kick)
+tran 1p 24n 0 1.5p
+let d1 = v(c1p)-v(c1n)
+let d2 = v(c2p)-v(c2n)
+let d3 = v(c3p)-v(c3n)
+let d4 = v(c4p)-v(c4n)
+let en = v(en)
+let ready = v(ready)
+let buf_en = v(xdut.buf_en)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata modes.dat d1 d2 d3 d4 en ready buf_en kick
+.endc
+.end
