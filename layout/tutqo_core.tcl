@@ -17,11 +17,12 @@ gds readonly true
 gds read $npn_gds
 
 # diff_gate_space 0.5 keeps the guard ring's pSD clear of the gates (pSD.j needs
-# 0.3, the default gives 0.22) and takes 2 fF off each collector, and half-length
-# source and drain vias keep the tuning node away from the gate strap
+# 0.3, the default gives 0.22) and takes 2 fF off each collector. The ring's bar
+# along the gate strap has no metal1 and only a few contacts, and half-length
+# source and drain vias keep the tuning node away from the strap, for 1.5 fF more.
 set varactor [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.3 nf 35 \
-    guard 1 diff_gate_space 0.5 full_metal 1 conn_gates 1 gate_ring 0 topc 1 botc 0 \
-    doports 0 viasrc 50 viadrn 50]
+    guard 1 diff_gate_space 0.5 full_metal 0 gtc 0 conn_gates 1 gate_ring 0 \
+    topc 1 botc 0 doports 0 viasrc 50 viadrn 50]
 set dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.3 nf 2 \
     guard 1 diff_gate_space 0.5 full_metal 1 conn_gates 1 gate_ring 0 topc 1 botc 0 \
     doports 0 viasrc 0 viadrn 0 viagate 0]
@@ -49,12 +50,28 @@ foreach y [list $yd -$yd] {
     rect metal1 [expr {$xv - 2.005}] [expr {$y - 1.27}] [expr {$xv + 2.005}] [expr {$y + 1.27}]
 }
 
+# contacts on the ring's bar by the gate strap, 6 apart for LU.d1
+foreach y {-9.0 -3.0 3.0 9.0} {
+    rect psc [expr {$xv + 1.775}] [expr {$y - 0.15}] [expr {$xv + 2.075}] [expr {$y + 0.15}]
+}
+
+# substrate ring of the npn13G2 contacted, and tied to the varactor ring
+rect psc -8.575 -4.27 -0.625 -3.97
+rect psc -8.575 1.94 -0.625 2.24
+rect psc -8.575 -4.27 -8.275 2.24
+rect psc -0.925 -4.27 -0.625 2.24
+rect metal1 [expr {$xv + 1.775}] -3.15 -8.275 -2.85
+
 # tuning node: every source and drain stripe on one metal2 bar, joined across the core on metal3
 rect metal2 [expr {$xv - 0.96}] -12.0 [expr {$xv - 0.3}] 12.0
 rect via2 [expr {$xv - 0.9}] -11.5 [expr {$xv - 0.36}] -10.5
 rect metal3 [expr {$xv - 0.9}] -11.5 0 -10.5
 
 # collector: npn13G2 collector bar straight to the middle of the varactor gate strap
+# the strap is widened on metal2 and fed at its middle, for about 0.2 ohm to
+# the far gates against 0.6 as generated
+rect metal2 [expr {$xv + 0.98}] -11.9 [expr {$xv + 1.75}] 11.9
+rect metal2 [expr {$xv + 0.98}] -0.78 -6.7 0.78
 rect metal2 [expr {$xv + 0.98}] -0.22 -2.75 0.22
 rect via1 -6.3 -0.17 -2.9 0.17
 
@@ -113,8 +130,8 @@ proc port {name layer k x y} {
 
 for {set k 0} {$k < 4} {incr k} {
     set n [expr {$k + 1}]
-    port c${n}p metal2 $k -4.6 0
-    port c${n}n metal2 $k 4.6 0
+    port c${n}p metal2 $k -7.5 0
+    port c${n}n metal2 $k 7.5 0
     port b${n}p metal2 $k -4.6 -5.0
     port b${n}n metal2 $k 4.6 -5.0
     port e$n metal2 $k 0 -1.25
