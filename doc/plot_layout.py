@@ -1,5 +1,4 @@
-# plot of a GDS with the kit's layer colours, for klayout -zz
-# klayout -zz -rd gds=FILE -rd png=FILE -rd lyp=FILE -r doc/plot_layout.py
+# picture of a GDS in the kit's layer colours, run by make layout-plot
 import pya
 
 # implant, marker and boundary layers only cloud the picture

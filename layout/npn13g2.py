@@ -1,5 +1,4 @@
-# npn13G2 with two emitters from the kit's PCell, for Magic to read as a fixed cell
-# run as: klayout -zz -rd out=FILE -r layout/npn13g2.py, with KLAYOUT_PATH on the kit
+# two-emitter npn13G2 from the kit's KLayout PCell, run by make layout
 import pya
 
 layout = pya.Layout()

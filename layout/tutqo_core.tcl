@@ -1,6 +1,4 @@
-# tutqo_core: four cores of two npn13G2 and two MOS varactors, drawn in Magic
-# run from the project root: magic -dnull -noconsole -rcfile IHP_MAGICRC layout/tutqo_core.tcl
-# reads build/layout/npn13G2_nx2.gds, writes build/gds/tutqo_core.gds
+# tutqo_core in Magic, run by make layout from the project root
 
 set npn_gds build/layout/npn13G2_nx2.gds
 set out_gds build/gds/tutqo_core.gds
