@@ -1,23 +1,36 @@
-"""Write the README's table of results from a sign-off report.
+"""Write the README's tables of results from the last sign-off reports.
 
-usage: python3 doc/results_table.py REPORT_JSON
-Prints a Markdown table: each [[spec]] row of the configuration with its
-limit, the figure that signoff reported (worst case over its corners), and
-its status.
+usage: python3 doc/results_table.py README.md BUILD_SIGNOFF
+Replaces the part of README.md between the results markers with a table a
+configuration in signoff/, read from BUILD_SIGNOFF/NAME/report.json.
 """
 import json
+import pathlib
 import sys
 import tomllib
 
+BEGIN = "<!-- results: begin -->"
+END = "<!-- results: end -->"
 
-def rows(path):
+# benches that hold the whole macro, or its core, rather than one model
+MACRO_BENCHES = {"wake", "lock", "tune", "loop", "pd", "bias", "mode", "core"}
+OTHER_NETLISTS = {
+    "coil": "coil model",
+    "seq": "RTL in Icarus",
+    "pn": "one core transistor and the tank",
+    "model": "Verilog-A model and schematic",
+    "flow": "routed sequencer",
+}
+
+
+def load(path):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
-    found = []
+    rows = []
     if "include" in config:
-        found += rows(config["include"])
-    found += config.get("spec", [])
-    return found
+        rows += load(config["include"])[1]
+    rows += config.get("spec", [])
+    return config, rows
 
 
 def limit(row):
@@ -30,32 +43,70 @@ def limit(row):
     return ", ".join(parts)
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit(__doc__)
-    with open(sys.argv[1]) as handle:
-        report = json.load(handle)
-    spec = report["checks"]["spec"]
+def drawn(config):
+    cells = config.get("cell", [])
+    return any(cell.get("name") == "tutqo_core" and cell.get("layout") for cell in cells) or bool(
+        config.get("library", {}).get("layout"))
+
+
+def netlist(row, config):
+    bench = row["figure"].split(".")[0]
+    if bench in MACRO_BENCHES:
+        return "extracted core, schematic rest" if drawn(config) else "schematic"
+    return OTHER_NETLISTS.get(bench, "schematic")
+
+
+def clean(text):
+    text = text.replace("|", "/").split("; see ")[0]
+    return text if len(text) <= 160 else text[:157] + "..."
+
+
+def table(config_path, report_path):
+    config, rows = load(config_path)
+    report = json.loads(report_path.read_text())
+    checks = report["checks"]
+    spec = checks["spec"]
     items = {item["name"]: item for item in spec["items"]}
     for note in spec.get("notes", []):
         text = note if isinstance(note, str) else note.get("text", "")
         if text.startswith("stretch row "):
             name = text.split()[2].rstrip(",")
             items[name] = {"status": "printed", "text": text.split(": ", 1)[-1]}
-    print("| Row | Limit | Figure (schematic) | Status |")
-    print("|---|---|---|---|")
-    for row in rows("signoff/tutqo.toml"):
+    lines = [f"Configuration {report['name']} ({config['kind']}), verdict {report['verdict']}.", "",
+             "| Row | Limit | Figure | Netlist | Status |", "|---|---|---|---|---|"]
+    for row in rows:
         name = row["name"]
         if name not in items:
-            raise SystemExit(f"the report has no item for row {name}")
+            raise SystemExit(f"{report_path}: no item for row {name}")
         item = items[name]
-        status = item["status"]
-        if row.get("stretch"):
-            status += " (stretch)"
-        text = item["text"].replace("|", "/").split("; see ")[0]
-        if len(text) > 160:
-            text = text[:157] + "..."
-        print(f"| {name} | {limit(row)} | {text} | {status} |")
+        status = item["status"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit(row)} | {clean(item['text'])} | {netlist(row, config)} | {status} |")
+    for group in ("drc", "lvs", "pex", "faults"):
+        if group in checks:
+            for item in checks[group].get("items", []):
+                lines.append(f"| {group}: {item['name']} | | {clean(item['text'])} | | {item['status']} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    readme = pathlib.Path(sys.argv[1])
+    folder = pathlib.Path(sys.argv[2])
+    parts = []
+    for config_path in sorted(pathlib.Path("signoff").glob("*.toml")):
+        if config_path.name.endswith(".limits.toml"):
+            continue
+        report_path = folder / config_path.stem / "report.json"
+        if not report_path.exists():
+            raise SystemExit(f"no report {report_path}")
+        parts.append(table(config_path, report_path))
+    text = readme.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise SystemExit(f"{readme} must hold one pair of results markers")
+    head, rest = text.split(BEGIN)
+    tail = rest.split(END)[1]
+    readme.write_text(head + BEGIN + "\n" + "\n\n".join(parts) + "\n" + END + tail)
 
 
 if __name__ == "__main__":
