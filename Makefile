@@ -20,7 +20,7 @@ build/tutqo_seq.spice: rtl/tutqo_seq.sv syn/tutqo_seq.tcl syn/sg13g2_cells.v
 	yosys -q -c syn/tutqo_seq.tcl
 
 # drawn core: the two-emitter npn13G2 from the kit's KLayout PCell, the rest in Magic
-layout: build/gds/tutqo_core.gds
+layout: build/gds/tutqo_core.gds build/layout/tutqo_core.spice
 
 build/layout/npn13G2_nx2.gds: layout/npn13g2.py
 	mkdir -p build/layout
@@ -31,6 +31,12 @@ build/gds/tutqo_core.gds: layout/tutqo_core.tcl build/layout/npn13G2_nx2.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tutqo_core.tcl </dev/null
 	test -s $@
+
+# extracted core with each varactor's fingers merged into one device, for
+# every simulation of the drawn core
+build/layout/tutqo_core.spice: build/gds/tutqo_core.gds layout/merge_fingers.tcl
+	signoff extract -D merged= signoff/tutqo_core.toml tutqo_core
+	tclsh layout/merge_fingers.tcl build/extracted/tutqo_core.spice $@
 
 # doc/tutqo_core.png from the built core
 layout-plot: doc/tutqo_core.png
@@ -48,6 +54,7 @@ sim: seq
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 test: seq
+	tclsh tests/layout_test.tcl
 	tclsh tests/meas_test.tcl
 
 signoff: seq
