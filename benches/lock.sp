@@ -23,14 +23,17 @@ gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
 gk4 c4n c4p kick 0 1.1m
 
+.param tstop=28n
+.csparam tstop={tstop}
+
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(kick)
-+ v(xdut.buf_en)
++ v(xdut.buf_en) v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vset)
 + @q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
 + @q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
 + @q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
 + @q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
-tran 1p 28n 0 1.5p
+tran 1p $&tstop 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
 let d3 = v(c3p)-v(c3n)
@@ -49,5 +52,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata lock.dat d1 d2 d3 d4 en ready buf_en kick i1 i2 i3 i4
+
+* loop error against vref over the last nanosecond
+let wstart = tstop - 1e-9
+let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
+let vr = v(xdut.xanalog.xbias.vset)-v(xdut.xanalog.dref)
+meas tran det_avg avg dd from=$&wstart to=$&tstop
+meas tran vref_avg avg vr from=$&wstart to=$&tstop
+let det_mv = det_avg*1e3
+let vref_mv = vref_avg*1e3
+let loop_error_pct = 100*(det_avg - vref_avg)/vref_avg
+echo "det_mv = $&det_mv"
+echo "vref_mv = $&vref_mv"
+echo "loop_error_pct = $&loop_error_pct"
 .endc
 .end

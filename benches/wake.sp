@@ -5,8 +5,11 @@
 .param vt=0.9 code0=0 code1=0 clkon=1 ib=100u tstep=1 vstep=1 istep=1
 .include benches/stimulus.spice
 
-* enable through the kit's buffer, falling at the end
-ven ens 0 pwl(0 0 1n 0 1.06n {vdd} 26n {vdd} 26.06n 0)
+* enable through the kit's buffer, falling at toff; the final window is the
+* nanosecond before
+.param toff=26n
+.csparam toff={toff}
+ven ens 0 pwl(0 0 1n 0 1.06n {vdd} {toff} {vdd} {toff+60p} 0)
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
 
@@ -39,9 +42,12 @@ reset
 
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
 + v(xdut.xanalog.e1) v(xdut.xanalog.e2) v(xdut.xanalog.e3) v(xdut.xanalog.e4)
-+ v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbuf.tail) v(outp) v(outn)
++ v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vset)
++ v(xdut.xanalog.xbuf.tail) v(outp) v(outn)
 + v(xdut.buf_en) i(vdd) v(xload.tail) v(vdd)
-tran 1p 28n 0 1.5p
+let tstop = toff + 2e-9
+tran 1p $&tstop 0 1.5p
+let wstart = toff - 1e-9
 
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
@@ -90,23 +96,32 @@ echo "vce_buf_max_v = $&vcebuf"
 
 * final window, the nanosecond before en falls
 let lo1 = (v(c1p)+v(c1n)-abs(v(c1p)-v(c1n)))/2 - v(xdut.xanalog.e1)
-meas tran vce_min_v min lo1 from=25n to=26n
+meas tran vce_min_v min lo1 from=$&wstart to=$&toff
 let idd = -i(vdd)
-meas tran idd_avg avg idd from=25n to=26n
+meas tran idd_avg avg idd from=$&wstart to=$&toff
 let idd_ma = idd_avg*1e3
 echo "idd_ma = $&idd_ma"
 let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
-meas tran det_mv_avg avg dd from=25n to=26n
+meas tran det_mv_avg avg dd from=$&wstart to=$&toff
 let det_mv = det_mv_avg*1e3
 echo "det_mv = $&det_mv"
+
+* loop error against vref, the string from dref to vset
+let vr = v(xdut.xanalog.xbias.vset)-v(xdut.xanalog.dref)
+meas tran vref_avg avg vr from=$&wstart to=$&toff
+let vref_mv = vref_avg*1e3
+let loop_error_pct = 100*(det_mv_avg - vref_avg)/vref_avg
+echo "vref_mv = $&vref_mv"
+echo "loop_error_pct = $&loop_error_pct"
 let dout = v(outp)-v(outn)
-meas tran out_hi max dout from=25n to=26n
-meas tran out_lo min dout from=25n to=26n
+meas tran out_hi max dout from=$&wstart to=$&toff
+meas tran out_lo min dout from=$&wstart to=$&toff
 let out_vpp = out_hi-out_lo
 echo "out_vpp = $&out_vpp"
-meas tran out_cm avg v(outp) from=25n to=26n
-meas tran buf_tail_v avg v(xdut.xanalog.xbuf.tail) from=25n to=26n
-meas tran load_tail_v avg v(xload.tail) from=25n to=26n
-meas tran buf_en_v find v(xdut.buf_en) at=25.9n
+meas tran out_cm avg v(outp) from=$&wstart to=$&toff
+meas tran buf_tail_v avg v(xdut.xanalog.xbuf.tail) from=$&wstart to=$&toff
+meas tran load_tail_v avg v(xload.tail) from=$&wstart to=$&toff
+let late = toff - 0.1e-9
+meas tran buf_en_v find v(xdut.buf_en) at=$&late
 .endc
 .end
