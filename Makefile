@@ -69,18 +69,19 @@ plot:
 	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
 		"wake at typical, signoff run of the whole configuration"
 
-# records too long for CI, written into doc/
+# records too long for CI, written into doc/ with their failures; the
+# target still fails when a row is missed
 lock-sweep: seq
-	signoff sim $(CONFIG) lock --corner slow --samples 50 --at temp=-40,125 -j $(JOBS) --out build/lock-sweep
-	tclsh doc/record.tcl build/lock-sweep "Lock sweep" "make lock-sweep" runs > build/lock_sweep.rst && mv build/lock_sweep.rst doc/
+	signoff sim $(CONFIG) lock --corner slow --samples 50 --at temp=-40,125 -j $(JOBS) --out build/lock-sweep > build/lock-sweep.log 2>&1; status=$$?; cat build/lock-sweep.log; \
+	tclsh doc/record.tcl build/lock-sweep build/lock-sweep.log "Lock sweep" "make lock-sweep" runs > build/lock_sweep.rst && mv build/lock_sweep.rst doc/ && exit $$status
 
 crossings: seq
-	signoff sim runs/crossings.toml bias pd tune wake -j $(JOBS) --out build/crossings
-	tclsh doc/record.tcl build/crossings "Crossings" "make crossings" > build/crossings.rst && mv build/crossings.rst doc/
+	signoff sim runs/crossings.toml bias pd tune wake -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+	tclsh doc/record.tcl build/crossings build/crossings.log "Crossings" "make crossings" > build/crossings.rst && mv build/crossings.rst doc/ && exit $$status
 
 modes: seq
-	signoff sim runs/modes.toml en_drop vdd_step mode3 mode4 no_ibias no_clock -j $(JOBS) --out build/modes
-	tclsh doc/record.tcl build/modes "Mode changes" "make modes" > build/modes.rst && mv build/modes.rst doc/
+	signoff sim runs/modes.toml en_drop vdd_step mode3 mode4 no_ibias no_clock -j $(JOBS) --out build/modes > build/modes.log 2>&1; status=$$?; cat build/modes.log; \
+	tclsh doc/record.tcl build/modes build/modes.log "Mode changes" "make modes" > build/modes.rst && mv build/modes.rst doc/ && exit $$status
 
 clean:
 	rm -rf build

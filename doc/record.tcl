@@ -1,20 +1,21 @@
 # writes a record of a signoff sim run as reStructuredText
-# usage: tclsh doc/record.tcl OUT TITLE COMMAND [runs]
-# OUT is the --out folder of the run, COMMAND the make target that made it;
+# usage: tclsh doc/record.tcl OUT LOG TITLE COMMAND [runs]
+# OUT is the --out folder of the run, LOG what signoff sim printed, COMMAND
+# the make target that made it;
 # the intro comes from runs/NAME.txt, NAME being the title in lower case with
 # underscores; with "runs" the per-run figures are pivoted, a run a line
 
 package require csv
 
-lassign $argv out title command layout
-if {$out eq "" || $title eq "" || $command eq ""} {
-    puts stderr "usage: tclsh doc/record.tcl OUT TITLE COMMAND \[runs\]"
+lassign $argv out log title command layout
+if {$out eq "" || $log eq "" || $title eq "" || $command eq ""} {
+    puts stderr "usage: tclsh doc/record.tcl OUT LOG TITLE COMMAND \[runs\]"
     exit 1
 }
 set spec [file join $out spec]
 set name [string map {" " _} [string tolower $title]]
 set intro [file join [file dirname [info script]] .. runs $name.txt]
-foreach path [list [file join $spec table.md] [file join $spec values.csv] $intro] {
+foreach path [list [file join $spec table.md] [file join $spec values.csv] $intro $log] {
     if {![file readable $path]} {
         puts stderr "record: no file $path"
         exit 1
@@ -82,28 +83,12 @@ foreach line [split [string trim [slurp [file join $spec values.csv]]] \n] {
     if {$netlist ni $netlists} {lappend netlists $netlist}
 }
 
-# runs that gave no value, with the last word of their logs
+# runs that gave no value, as signoff sim reported them
 set silent {}
-foreach folder [lsort [glob -nocomplain -type d [file join $spec * *]]] {
-    set where [string map {_temp_ " temp=" _sample_ " sample " _vdd_ " vdd="} [file tail $folder]]
-    set bench [file tail [file dirname $folder]]
-    set found 0
-    dict for {key unused} $values {
-        if {[string match "$where*" $key]} {set found 1}
+foreach line [split [slurp $log] \n] {
+    if {[regexp {^(\S+) ([^:]+): (.*); see \S+$} $line -> bench where reason]} {
+        lappend silent [list $bench $where $reason]
     }
-    if {$found} continue
-    set reason "no figure"
-    foreach log {post.log run.log} {
-        set path [file join $folder $log]
-        if {[file readable $path]} {
-            foreach line [split [slurp $path] \n] {
-                if {[regexp -nocase {error|exited|stopped|no .* crossing|still moves|falls again} $line]} {
-                    set reason [string trim $line]
-                }
-            }
-        }
-    }
-    lappend silent [list $bench $where $reason]
 }
 
 set commit [exec git rev-parse --short HEAD]

@@ -7,6 +7,7 @@
 
 * enable low at 5 ns, inside charge, and high again at 7 ns
 ven ens 0 pwl(0 0 1n 0 1.06n {vdd} 5n {vdd} 5.06n 0 7n 0 7.06n {vdd})
+.csparam vdd_level={vdd}
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
 
@@ -16,7 +17,7 @@ xload outp outn vload 0 divider_load
 
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
-+ v(xdut.buf_en) i(vdd)
++ v(xdut.buf_en) i(vdd) v(vdd)
 tran 1p 26n 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
@@ -30,7 +31,8 @@ set wr_vecnames
 option numdgt=9
 wrdata modes.dat d1 d2 d3 d4 en ready buf_en
 meas tran ready_before_v max v(ready) from=0 to=7.5n
-meas tran tready when v(ready)=0.5*v(vdd) rise=1
+let half = vdd_level/2
+meas tran tready when v(ready)=$&half rise=1
 let wake_after_second_ns = (tready - 7.03e-9)*1e9
 echo "wake_after_second_ns = $&wake_after_second_ns"
 .endc

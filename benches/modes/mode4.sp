@@ -22,7 +22,7 @@ gk4 c4n c4p kick 0 2m
 
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
-+ v(xdut.buf_en) i(vdd) v(kick)
++ v(xdut.buf_en) i(vdd) v(vdd) v(kick)
 tran 1p 24n 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)

@@ -16,7 +16,7 @@ xload outp outn vload 0 divider_load
 
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
-+ v(xdut.buf_en) i(vdd)
++ v(xdut.buf_en) i(vdd) v(vdd)
 tran 1p 26n 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
