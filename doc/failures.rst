@@ -177,3 +177,73 @@ swing and current of the start-up overshoot at 125 C.
 Not fixed yet. A smaller start-up maximum at the fast corner, which needs
 the tails to carry their current with less drain voltage at slow, would
 remove the overshoot.
+
+Equal phases read as a full turn
+--------------------------------
+
+Seen in the measurement tests, on a synthetic wake-up whose four cores had
+exactly the same phase: the phase spread read 360 degrees.
+
+Cause: the spread is 360 degrees less the widest gap between sorted phases,
+and the gap that wraps from the last phase to the first was taken as zero
+when the phases were equal.
+
+Fix: the wrapping gap always adds a full turn. A test with four equal
+phases now reads 0 degrees.
+
+Lock kick before the tails were up
+----------------------------------
+
+Seen in the lock bench at slow, 125 C with the first bias, once the
+measurement checked the tails: tail 1 still rose from 0.89 to 1.77 mA in
+the half nanosecond before the kick, so the kick landed on cores that could
+not yet grow.
+
+Fix: the lock measurement refuses a run whose tail currents moved by more
+than 5% in the half nanosecond before the kick, and prints each tail's
+current at the kick. The kick moved to 7 ns, after the repaired bias has
+settled at every corner.
+
+Varactor pad spacing in the drawn core
+--------------------------------------
+
+Seen in the first DRC of the drawn core: 312 errors of rule pSD.j, since
+the varactor generator's guard ring left pSD 0.22 um from the gates, and 8
+errors of rule M2.b at a notch between a collector link and a gate-strap
+via pad.
+
+Fix: the generator is called with a gate-to-diffusion spacing of 0.5 um,
+and each collector link is centred on the middle pad of the strap.
+
+Collector wiring over its allowance
+-----------------------------------
+
+Seen in the first extraction of the drawn core: 20.3 fF on each collector
+against the 15 fF that the tank reserves.
+
+Fix: a shorter metal2 tuning bar, the guard ring moved out and half-length
+source and drain vias brought it to 14.4 fF. A wider gate strap for lower
+resistance then cost 0.8 fF, which taking metal1 off the ring bar along the
+strap won back. That bar in turn broke latch-up rule LU.d1 (no contact
+within 6 um), mended with spot contacts every 6 um.
+
+Port labels lost in the drawn core
+----------------------------------
+
+Seen in the first LVS of the drawn core: Magic placed the port labels on
+space, because the top cell held no metal of its own under them.
+
+Fix: a small metal patch under each label.
+
+Extracted core slowed every transient
+-------------------------------------
+
+Seen in the wake bench at typical with the drawn core in place: 579 s
+against 345 s on the schematic, because Magic extracts each of the 35
+fingers of every varactor as its own device (312 MOS where the schematic
+has 8).
+
+Fix: make merges the parallel fingers of each extracted MOS into one
+device with the summed width, areas and perimeters (layout/merge_fingers.tcl),
+and every simulation of the drawn core uses that netlist, which signoff
+matches against the schematic. The same wake run took 352 s.
