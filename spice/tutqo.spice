@@ -22,15 +22,16 @@ xcmp vdd vss en charge det vtrip vbn ready tutqo_cmp
 
 xbuf vdd vss c1p c1n c2p c2n c3p c3n c4p c4n buf_en vbn outp outn tutqo_buf
 
-* collector routing, equal on all eight
-xw1p c1p vss cap_cmim w=2.6u l=2.6u
-xw1n c1n vss cap_cmim w=2.6u l=2.6u
-xw2p c2p vss cap_cmim w=2.6u l=2.6u
-xw2n c2n vss cap_cmim w=2.6u l=2.6u
-xw3p c3p vss cap_cmim w=2.6u l=2.6u
-xw3n c3n vss cap_cmim w=2.6u l=2.6u
-xw4p c4p vss cap_cmim w=2.6u l=2.6u
-xw4n c4n vss cap_cmim w=2.6u l=2.6u
+* collector routing, 15f on each of the eight, the allowance for the drawn
+* core's extracted wiring
+xw1p c1p vss cap_cmim w=3.1u l=3.1u
+xw1n c1n vss cap_cmim w=3.1u l=3.1u
+xw2p c2p vss cap_cmim w=3.1u l=3.1u
+xw2n c2n vss cap_cmim w=3.1u l=3.1u
+xw3p c3p vss cap_cmim w=3.1u l=3.1u
+xw3n c3n vss cap_cmim w=3.1u l=3.1u
+xw4p c4p vss cap_cmim w=3.1u l=3.1u
+xw4n c4n vss cap_cmim w=3.1u l=3.1u
 
 * emitter to tail routing
 xwe1 e1 vss cap_cmim w=2.6u l=2.6u
