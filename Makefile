@@ -2,10 +2,16 @@
 
 export TMPDIR := /tmp
 CONFIG := signoff/tutqo.toml
+BENCH ?= wake
+CORNER ?= typical
+JOBS ?= 8
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all seq wake test signoff plot clean
+.PHONY: all seq layout layout-plot wake sim test signoff results plot lock-sweep crossings modes clean
 
-all: seq
+all: seq layout
 
 seq: build/tutqo_seq.spice
 
@@ -13,20 +19,68 @@ build/tutqo_seq.spice: rtl/tutqo_seq.sv syn/tutqo_seq.tcl syn/sg13g2_cells.v
 	mkdir -p build
 	yosys -q -c syn/tutqo_seq.tcl
 
+# drawn core: the two-emitter npn13G2 from the kit's KLayout PCell, the rest in Magic
+layout: build/gds/tutqo_core.gds build/layout/tutqo_core.spice
+
+build/layout/npn13G2_nx2.gds: layout/npn13g2.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd out=$@ -r layout/npn13g2.py
+	test -s $@
+
+build/gds/tutqo_core.gds: layout/tutqo_core.tcl build/layout/npn13G2_nx2.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tutqo_core.tcl </dev/null
+	test -s $@
+
+# extracted core with each varactor's fingers merged into one device, for
+# every simulation of the drawn core
+build/layout/tutqo_core.spice: build/gds/tutqo_core.gds layout/merge_fingers.tcl
+	signoff extract -D merged= signoff/tutqo_core.toml tutqo_core
+	tclsh layout/merge_fingers.tcl build/extracted/tutqo_core.spice $@
+
+# doc/tutqo_core.png from the built core
+layout-plot: doc/tutqo_core.png
+
+doc/tutqo_core.png: build/gds/tutqo_core.gds doc/plot_layout.py
+	klayout -zz -rd gds=build/gds/tutqo_core.gds -rd png=$@ \
+		-rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -r doc/plot_layout.py
+
 # main job: the whole macro wakes from power-down at the typical corner
 wake: seq
 	signoff sim $(CONFIG) wake --corner typical --at temp=27
 
+# any bench at any corner, for example make sim BENCH=lock CORNER=slow
+sim: seq
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
 test: seq
+	tclsh tests/layout_test.tcl
 	tclsh tests/meas_test.tcl
 
 signoff: seq
 	signoff run $(CONFIG)
 
+# README results table from the last sign-off of each configuration
+results:
+	python3 doc/results_table.py README.md build/signoff
+
 # doc/wake_typical.png from the typical wake run of the last sign-off
 plot:
 	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
-		"wake at typical, schematic, signoff run of the whole configuration"
+		"wake at typical, signoff run of the whole configuration"
+
+# records too long for CI, written into doc/
+lock-sweep: seq
+	signoff sim $(CONFIG) lock --corner slow --samples 50 --at temp=-40,125 -j $(JOBS) --out build/lock-sweep
+	tclsh doc/record.tcl build/lock-sweep "Lock sweep" "make lock-sweep" runs > build/lock_sweep.rst && mv build/lock_sweep.rst doc/
+
+crossings: seq
+	signoff sim runs/crossings.toml bias pd tune wake -j $(JOBS) --out build/crossings
+	tclsh doc/record.tcl build/crossings "Crossings" "make crossings" > build/crossings.rst && mv build/crossings.rst doc/
+
+modes: seq
+	signoff sim runs/modes.toml en_drop vdd_step mode3 mode4 no_ibias no_clock -j $(JOBS) --out build/modes
+	tclsh doc/record.tcl build/modes "Mode changes" "make modes" > build/modes.rst && mv build/modes.rst doc/
 
 clean:
 	rm -rf build

@@ -2,52 +2,68 @@
 .include spice/tutqo.spice
 .include benches/divider_load.spice
 
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vload vload 0 1.08
+* lowest band, lowest tuning voltage
+.param vt=0.2 code0=1 code1=1 clkon=1 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
 
-vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
-rclk clks clka 200
-xclk clk clka vdrv 0 sg13g2_buf_1
 ven ens 0 pwl(0 0 1n 0 1.06n {vdd})
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-
-* lowest band, lowest tuning voltage
-iib 0 ibias 100u
-vvt vts 0 0.2
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 {vdd}
-rb0 b0s band0 1k
-vb1 b1s 0 {vdd}
-rb1 b1s band1 1k
 
 xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-* kick at 9 ns, while charge is still high at every corner
+* kick at 7 ns, once the tails sit at their start-up maximum and while charge
+* is still high at every corner
 * unequal currents into the four ports, core 3 anti-phase
-vkick kick 0 pwl(0 0 9n 0 9.005n 1 9.025n 1 9.03n 0)
+vkick kick 0 pwl(0 0 7n 0 7.005n 1 7.025n 1 7.03n 0)
 gk1 c1n c1p kick 0 2.0m
 gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
 gk4 c4n c4p kick 0 1.1m
 
+.param tstop=28n
+.csparam tstop={tstop}
+
 .control
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(kick)
-tran 1p 28n 0 1.5p
++ v(xdut.buf_en) v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vset)
++ @q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
+tran 1p $&tstop 0 1.5p
 let d1 = v(c1p)-v(c1n)
 let d2 = v(c2p)-v(c2n)
 let d3 = v(c3p)-v(c3n)
 let d4 = v(c4p)-v(c4n)
 let en = v(en)
 let ready = v(ready)
+let buf_en = v(xdut.buf_en)
 let kick = v(kick)
+
+* tail currents from the two emitters of each core
+let i1 = -@q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
+let i2 = -@q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
+let i3 = -@q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
+let i4 = -@q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lock.dat d1 d2 d3 d4 en ready kick
+wrdata lock.dat d1 d2 d3 d4 en ready buf_en kick i1 i2 i3 i4
+
+* loop error against vref over the last nanosecond
+let wstart = tstop - 1e-9
+let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
+let vr = v(xdut.xanalog.xbias.vset)-v(xdut.xanalog.dref)
+meas tran det_avg avg dd from=$&wstart to=$&tstop
+meas tran vref_avg avg vr from=$&wstart to=$&tstop
+let det_mv = det_avg*1e3
+let vref_mv = vref_avg*1e3
+let loop_error_pct = 100*(det_avg - vref_avg)/vref_avg
+echo "det_mv = $&det_mv"
+echo "vref_mv = $&vref_mv"
+echo "loop_error_pct = $&loop_error_pct"
 .endc
 .end
