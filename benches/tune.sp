@@ -50,6 +50,8 @@ it4 c4n c4p dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* ngspice cuts a word at $end.dat, so the suffix comes from a variable
+set suffix = .dat
 
 * tank q of each band from the powered-down macro, middle of the tuning range
 alterparam on = 0
@@ -82,7 +84,6 @@ alterparam on = 1
 set tstop = 18n
 set tkeep = 14.8n
 save v(c1p) v(c1n) v(outp) v(outn)
-set vppmin = 100
 foreach code 0 1 2 3
   foreach end 2 9
     if $code = 1 | $code = 3
@@ -100,39 +101,8 @@ foreach code 0 1 2 3
     tran 2p $tstop $tkeep 3p
     let d1 = v(c1p)-v(c1n)
     let dout = v(outp)-v(outn)
-    wrdata tune_$code$end.dat d1 dout
-    meas tran ta when d1=0 rise=1 from=16n
-    meas tran tb when d1=0 rise=33 from=16n
-    let f = 32/(tb-ta)/1e9
-    meas tran ohi max dout from=17n to=18n
-    meas tran olo min dout from=17n to=18n
-    let vpp = ohi-olo
-    echo "f_ghz_$code$end = $&f"
-    echo "vpp_$code$end = $&vpp"
-    set f$code$end = "$&f"
-    let lastmin = $vppmin
-    if vpp lt lastmin
-      set vppmin = "$&vpp"
-    end
+    wrdata tune_$code$end$suffix d1 dout
   end
 end
-let out_vpp = $vppmin
-let fmin_ghz = $f32
-let fmax_ghz = $f09
-let o01 = $f19 - $f02
-let o12 = $f29 - $f12
-let o23 = $f39 - $f22
-let overlap_mhz = o01
-if o12 lt overlap_mhz
-  let overlap_mhz = o12
-end
-if o23 lt overlap_mhz
-  let overlap_mhz = o23
-end
-let overlap_mhz = overlap_mhz*1e3
-echo "fmin_ghz = $&fmin_ghz"
-echo "fmax_ghz = $&fmax_ghz"
-echo "overlap_mhz = $&overlap_mhz"
-echo "out_vpp = $&out_vpp"
 .endc
 .end
