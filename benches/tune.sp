@@ -80,7 +80,8 @@ end
 alterparam on = 1
 
 * the last 3.2 ns of every run go to tune_<code><end>.dat
-* the run ends once the amplitude loop has settled at every corner
+* the amplitude loop rings for about 18 ns after the kick at the fast corner,
+* so the run ends there
 set tstop = 18n
 set tkeep = 14.8n
 save v(c1p) v(c1n) v(outp) v(outn)
