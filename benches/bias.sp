@@ -25,9 +25,16 @@ xtank c1p c1n b1p b1n vt1 c2p c2n b2p b2n vt2
 + c3p c3n b3p b3n vt3 c4p c4n b4p b4n vt4 vbb vtune band0 band1 0 tutqo_tank
 xcoil c1p c1n c2p c2n c3p c3n c4p c4n vdd 0 coil
 xbias vdd 0 en charge ibias det dref vtrip vbb vbn t1 t2 t3 t4 tutqo_bias
-xdet vdd 0 c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
+xdet vdd 0 en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
 xcmp vdd 0 en charge det vtrip vbn ready tutqo_cmp
 xseq clk en ready charge buf_en vdd 0 tutqo_seq
+
+* the ports are damped, so that the cores stay quiet while the tails sit at
+* their start-up maximum for the whole charge phase; no dc flows in these
+rq1 c1p c1n 30
+rq2 c2p c2n 30
+rq3 c3p c3n 30
+rq4 c4p c4n 30
 
 * ammeters in the tails
 va1 e1 t1 0
@@ -51,7 +58,7 @@ foreach k 1 2 3 4
     let last = tk
   end
   let final_ma = final*1e3
-  echo "tail_ma_$k = $&final_ma"
+  echo "tail_max_ma_$k = $&final_ma"
 end
 let start_ns = (last - ten)*1e9
 let charge_ns = (tcharge - ten)*1e9

@@ -16,7 +16,7 @@ xcoil c1p c1n c2p c2n c3p c3n c4p c4n vdd vss coil
 
 xbias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 tutqo_bias
 
-xdet vdd vss c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
+xdet vdd vss en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
 
 xcmp vdd vss en charge det vtrip vbn ready tutqo_cmp
 

@@ -2,114 +2,201 @@
 
 .subckt tutqo_bias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4
 
-* enable logic
-xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfcap fcb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfcbp fcb charge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfcan fcb en fcx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfcbn fcx charge vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfcp fc fcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfcn fc fcb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* enable
+xenbp enb en vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
+xenbn enb en vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
-* ibias input, 100u at the density of the 25u bias line
-xib ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* fast charge runs while charge is high and until the detector has seen
+* amplitude; the latch holds it off until the next enable
+xsnp1 qx enb vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xsnp2 q qb qx vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xsnn1 q enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsnn2 q qb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsmp1 qy seen vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xsmp2 qb q qy vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xsmn1 qb seen vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsmn2 qb q vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xfnp1 fcn en vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xfnp2 fcn charge vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xfnp3 fcn qb vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xfnn1 fcn en fcx1 vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
+xfnn2 fcx1 charge fcx2 vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
+xfnn3 fcx2 qb vss vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
+xfip fc fcn vdd vdd sg13_lv_pmos w=24u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u l=0.13u
+xfin fc fcn vss vss sg13_lv_nmos w=12u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u l=0.13u
+xfbp fcb fc vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
+xfbn fcb fc vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 
-* bias line vbn follows the input only while enabled
-* transmission gate, since an nmos alone barely turns on at slow and -40 c
-xvbnon ibias en vbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xvbnonp ibias enb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xvbnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ibias input and the nmos bias line
+* vbn is never switched: ibias holds it in power-down at no supply cost
+xib ibias ibias vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xrbn ibias vbn vss rppd w=1u l=3u
 
 * pmos bias line, 100u
-* wide diode for about 0.15 v of overdrive, so every pmos source off this
-* line keeps its current with little headroom, and l=0.3u for a small gate
-* area, so the line settles within about 1 ns of enable
-xpref vbp vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
-xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the keeper holds the line about 0.2 v from its operating point in
+* power-down, for about 0.5 ua, so it settles within a nanosecond of enable
+xpref pr vbn vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xpsw vbp en pr vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+xpkeep vbp vbn vss vss sg13_lv_nmos w=0.16u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u l=2u
+xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
 
-* reference string, 20u through 7 equal rppd units from dref, vref near 0.13 v
-* keeps det low enough for the pmos pair at the fast corner
-* the trip point sits at 6/7 of vref, near 88% of the final amplitude
-xistr vset vbp vdd vdd sg13_lv_pmos w=7.68u l=0.3u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u
-xrs7 vset vtrip vss rppd w=1u l=3u
-xrs6 vtrip vs5 vss rppd w=1u l=3u
-xrs5 vs5 vs4 vss rppd w=1u l=3u
-xrs4 vs4 vs3 vss rppd w=1u l=3u
-xrs3 vs3 vs2 vss rppd w=1u l=3u
-xrs2 vs2 vs1 vss rppd w=1u l=3u
-xrs1 vs1 dref vss rppd w=1u l=3u
+* reference string, 100u through rppd units from dref
+* vset = dref + vref, vhi one unit higher for the fast sink; the low
+* resistance lets the string recover within 0.5 ns from the pairs' kicks
+xistr vhi vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
+xrs14 vhi vs13 vss rppd w=5u l=3u
+xrs13 vs13 vset vss rppd w=5u l=3u
+xrs12 vset vs11 vss rppd w=5u l=3u
+xrs11 vs11 vtrip vss rppd w=5u l=3u
+xrs10 vtrip vs9 vss rppd w=5u l=3u
+xrs9 vs9 vs8 vss rppd w=5u l=3u
+xrs8 vs8 vs7 vss rppd w=5u l=3u
+xrs7 vs7 vs6 vss rppd w=5u l=3u
+xrs6 vs6 vs5 vss rppd w=5u l=3u
+xrs5 vs5 vs4 vss rppd w=5u l=3u
+xrs4 vs4 vs3 vss rppd w=5u l=3u
+xrs3 vs3 vs2 vss rppd w=5u l=3u
+xrs2 vs2 vs1 vss rppd w=5u l=3u
+xrs1 vs1 dref vss rppd w=5u l=3u
 
-* amplitude error amplifier
-* det and vset sit one vbe below vdd, too high for a pmos pair at the fast
-* corner and too low for an nmos pair at the slow one, so pmos followers
-* lift both by a matched vgs into an nmos pair
-* 100u a follower slews the pair's gates within about 1 ns of enable
-xlfa da vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
-xlfb sa vbp vdd vdd sg13_lv_pmos w=38.4u l=0.3u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u
-xfa vss det da da sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xfb vss vset sa sa sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* amplitude error amplifier, an integrator on the tail gate line
+* a pmos pair on det and vset directly; its tail runs short of drain
+* voltage at the corners, which only lowers the loop gain
+xet ets vbp vdd vdd sg13_lv_pmos w=7.68u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u l=0.3u
+xes etp enb ets vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
+xea da det etp etp sg13_lv_pmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.3u
+xeb db vset etp etp sg13_lv_pmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.3u
+xdad da da vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=1u
+xdbd db db vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=1u
+xdam ia da vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=1u
+xiad ia ia vdd vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=1u
+xiao vg ia vdd vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=1u
+xdbo vg db vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=1u
 
-* nmos pair, 400u tail from vbn
-xeat ens vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xeaa eaa da ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xeab eab sa ens vss sg13_lv_nmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* amplitude seen: det over dref + vref/2
+xdt dts vbp vdd vdd sg13_lv_pmos w=23.04u ng=6 as=5.53p ad=4.378p ps=33.6u pd=25.32u l=0.3u
+xdts dtp enb dts vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+xda1 sd det dtp dtp sg13_lv_pmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=0.3u
+xda2 so vs7 dtp dtp sg13_lv_pmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=0.3u
+xdsd sd sd vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xdso so sd vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xdsoff so enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsip sob so vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsin sob so vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xsjp seen sob vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xsjn seen sob vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
-* pmos pair on det and vset directly, 200u tail
-* it has headroom at slow and -40 c, where the followers run out of it, and
-* its det side is added to the nmos pair's vset side through an nmos mirror
-xpt pts vbp vdd vdd sg13_lv_pmos w=76.8u l=0.3u ng=16 as=16.13p ad=14.59p ps=98.48u pd=89.48u
-xpa pdet det pts pts sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xpb pvs vset pts pts sg13_lv_pmos w=80u l=0.3u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-xpvd pvs pvs vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpnd pdet pdet vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpno eab pdet vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* fast sink, only above vhi, up to 150u
+* the integrator alone is slow to pull the start-up overshoot down
+xft fts vbp vdd vdd sg13_lv_pmos w=19.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u l=0.3u
+xfs ftp enb fts vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
+xfa fa det ftp ftp sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
+xfb fy vhi ftp ftp sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
+xfad fa fa vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.3u
+xfam fy fa vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.3u
+xfyd fy fy vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.26u
+xfyo vg fy vss vss sg13_lv_nmos w=12u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u l=0.26u
 
-* the vset side, which wins while the amplitude is short, feeds the tail
-* replica through a 1:5 mirror, so the line slews at up to 2 ma
-* short channels keep the mirror's gate small enough to wake in about 1 ns
-xmbd eab eab vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmbo vgd eab mbs vdd sg13_lv_pmos w=800u l=0.13u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
-* series switch, since even with its gate at vdd the 800u device leaks
-* several ua at ff and 125 c
-xmbs mbs enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+* replica of one core half at a quarter of a tail
+* nx=1 at a quarter of the tail current runs at the core's current density,
+* so the replica tail sits at the tails' drain voltage, saturated or not;
+* twice the core's base resistor gives the same base drop
+xrbr rbase vbb vss rppd w=0.5u l=12.2u
+xrq rc rbase er vss npn13G2 Nx=1
+xrt er vg vss vss sg13_lv_nmos w=120u ng=30 as=24p ad=22.8p ps=140u pd=131.4u l=0.13u
 
-* the wide output mirror leaks about 25 ua at ff and 125 c unless its gate
-* sits right at vdd, so both mirror gates are pulled up in power-down
-xeaboff eab en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xeaaoff eaa en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* replica current sensed in rppd against 50u in 34 times the resistance,
+* so the start-up maximum is 4 x 34 x 50u, near 6.5 ma a tail; a pmos
+* diode here would saturate the replica at slow, 125 c
+xrs vdd rc vss rppd w=8u l=2u
+xrm vdd rm vss rppd w=1u l=9.45u
+xim rms vbn vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
+xims rm en rms vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
-* matching load on the det side
-xmad eaa eaa vdd vdd sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+* matched followers bring both sense nodes down to the range of a pmos pair
+* 200u each, so they follow the replica within 0.2 ns
+xfc vdd rc rcf vss npn13G2 Nx=1
+xfm vdd rm rmf vss npn13G2 Nx=1
+xfci rcfs vbn vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.5u
+xfcs rcf en rcfs vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
+xfmi rmfs vbn vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.5u
+xfms rmf en rmfs vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
 
-* tail replica, a quarter of a tail, so the full 2 ma sets an 8 ma start-up
-* maximum in saturation, and about 4.3 ma with the tails in triode at
-* slow and -40 c
-xrep vgd vgd vss vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u
+* sense pair, 400u tail; the rcf side takes more once the replica is over
+xst sts vbp vdd vdd sg13_lv_pmos w=153.6u ng=32 as=30.62p ad=29.18p ps=176u pd=165.8u l=0.3u
+xsts stp enb sts vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.26u
+* source resistors keep the servo's gain down to where its delay allows
+xsa na rcf sa sa sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
+xsb nb rmf sb sb sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
+xsra stp sa vdd rppd w=1u l=1.67u
+xsrb stp sb vdd rppd w=1u l=1.67u
+* the capacitor bypasses them above about 500 mhz, a lead for the servo
+xcsd sa sb cap_cmim w=14u l=14u
+xnad na na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xnbd nb nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
 
-* loop filter into the tail gate line
-* 2k with the 1p and the tail gates, roughly 10 ns, is the loop's dominant pole
-xrf vgd vg vss rppd w=1u l=7.4u
-xcf vg vss cap_cmim w=26u l=26u
+* the pair's two sides are compared at unit size, where they match, and
+* only the difference is scaled up for the line
+xpbc pb nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xpbd pb pb vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
+xpac pa na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xpad pa pa vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
 
-* fast charge: while charge is high the amplifier's 2 ma drives the line
-* straight, and the filter comes in afterwards with no step on the line
-xrfsw vgd fc vg vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* pa and pb are pulled up in power-down, or their copies leak
+xpaoff pa en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xpboff pb en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+
+* fast charge, fine part: 4 times the replica's shortfall into the line and
+* 4 times its excess out of it; a higher gain rings with the mirrors' delay
+* z1 and z2 idle at 50u so that they answer without delay
+xz2a z2 pa vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
+xz2b z2 nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xz2i z2s vbn vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
+xz2w z2 fc z2s vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xz2d z2 z2 vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.3u
+xfss fso fcb vdd vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
+xfso vg z2 fso vdd sg13_lv_pmos w=24u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u l=0.3u
+xz1a z1 pa vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
+xz1b z1 nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xz1i z1s vbp vdd vdd sg13_lv_pmos w=19.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u l=0.3u
+xz1w z1 fcb z1s vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+xz1d z1 z1 vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.3u
+xfko vg z1 fko vss sg13_lv_nmos w=12u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u l=0.3u
+xfks fko fc vss vss sg13_lv_nmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
+
+* fast charge, coarse part: about 2 ma while the pb side carries over 1.6 times
+* the na side, that is while the replica is below about a tenth of its
+* maximum and the line still short of the tails' threshold
+xua u pb vdd vdd sg13_lv_pmos w=20u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u l=0.3u
+xub u na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xbgp1 bg u vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xbgp2 bg fc vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xbgn1 bg u bgx vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
+xbgn2 bgx fc vss vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
+xbsw bso bg vdd vdd sg13_lv_pmos w=128u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u l=0.13u
+xbso vg pb bso vdd sg13_lv_pmos w=256u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u l=0.3u
+
+* once charge ends the replica only stops the integrator from charging the
+* line further; lim falls once the replica is over its maximum
+xla lim pb vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
+xlb lim na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
+xlim ia lim vdd vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+
+* the integrator is held off the line while the fast charge drives it
+xfci ia fcb vdd vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+xfcd db fc vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 
 * gate line held at vss in power-down
-xvgoff vg enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvgoff vg enb vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
 * tails
-* 480u so that the triode tail still reaches the regulated amplitude with
-* 0.15 v of drain at slow and -40 c
-xt1 e1 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
-xt2 e2 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
-xt3 e3 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
-xt4 e4 vg vss vss sg13_lv_nmos w=480u l=0.13u ng=120 as=92.4p ad=91.2p ps=541.4u pd=532.8u
+xt1 e1 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
+xt2 e2 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
+xt3 e3 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
+xt4 e4 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
 
 * switched base-bias source, vdd when enabled and vss in power-down
-xbbp vbb enb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xbbn vbb enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbbp vbb enb vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
+xbbn vbb enb vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xcbb vbb vss cap_cmim w=18u l=18u
 .ends tutqo_bias

@@ -43,7 +43,8 @@ xtail10 tail tailgate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps
 * vbn drives only xref, and buf_en opens the mirror output rather than the
 * reference branch, so turning the buffer on does not kick the shared bias
 * line; xref draws 50 ua whenever vbn is up
-xref pgate vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xref refd vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrefsw pgate buf_en refd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xpmirror mirrord pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xconnect tailgate enb mirrord vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -1,6 +1,6 @@
 * tutqo_det: emitter-follower full-wave peak detector with matched reference
 
-.subckt tutqo_det vdd vss c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref
+.subckt tutqo_det vdd vss en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref
 
 * detector followers, one equal tap per collector
 * nx=1 keeps each tap near 5 ff
@@ -18,8 +18,18 @@ xdet4n vdd c4n det vss npn13G2 Nx=1
 * detector sink, 100 uA
 * the sink sets how fast det falls from vdd at enable, about 2 ns at slow
 * and -40 c; every 25 uA leaks about 80 nA at ff, 125 c in power-down
-xdetsink det vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xdetsink dets vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* vbn stays up in power-down, so the sinks' drains are switched
+xdetsw det en dets vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefsw dref en refs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstrsw dref en strs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* keepers, about 0.2u each, hold det and dref near their operating points in
+* power-down, so that both settle within a nanosecond of enable
+xdetkeep det vbn vss vss sg13_lv_nmos w=0.16u l=4u ng=1 as=0.054p ad=0.054p ps=0.98u pd=0.98u
+xrefkeep dref vbn vss vss sg13_lv_nmos w=0.16u l=4u ng=1 as=0.054p ad=0.054p ps=0.98u pd=0.98u
 
 * hold capacitor, bottom plate on vdd so that det follows supply steps as
 * dref does; ripple near 1.5% of det - dref at 100 ua
@@ -39,12 +49,12 @@ xref7 vdd vdd dref vss npn13G2 Nx=1
 xref8 vdd vdd dref vss npn13G2 Nx=1
 
 * reference sink, matched part
-xrefsink dref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrefsink refs vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* reference sink, 20 ua of the vref string
-xstringsink dref vbn vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-+ as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* reference sink, 100 ua of the vref string
+xstringsink strs vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * reference hold capacitor
 * det and dref float up near vdd in power-down, and equal capacitance per
