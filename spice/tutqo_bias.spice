@@ -41,8 +41,10 @@ xpkeep vbp vbn vss vss sg13_lv_nmos w=0.16u ng=1 as=0.0544p ad=0.0544p ps=1u pd=
 xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
 
 * reference string, 100u through rppd units from dref
-* vset = dref + vref, vhi one unit higher for the fast sink; the low
-* resistance lets the string recover within 0.5 ns from the pairs' kicks
+* vset = dref + vref (12 units), vhi two units higher for the fast sink,
+* vtrip at 10/12 for a trip near 0.86 of the final amplitude by the
+* detector law; the low resistance lets the string recover within 0.5 ns
+* from the pairs' kicks
 xistr vhi vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
 xrs14 vhi vs13 vss rppd w=5u l=3u
 xrs13 vs13 vset vss rppd w=5u l=3u
@@ -59,10 +61,10 @@ xrs3 vs3 vs2 vss rppd w=5u l=3u
 xrs2 vs2 vs1 vss rppd w=5u l=3u
 xrs1 vs1 dref vss rppd w=5u l=3u
 
-* amplitude error amplifier, an integrator on the tail gate line
+* amplitude error amplifier, an integrator on the tail gate line, 5u
 * a pmos pair on det and vset directly; its tail runs short of drain
 * voltage at the corners, which only lowers the loop gain
-xet ets vbp vdd vdd sg13_lv_pmos w=7.68u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u l=0.3u
+xet ets vbp vdd vdd sg13_lv_pmos w=1.92u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u l=0.3u
 xes etp enb ets vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 xea da det etp etp sg13_lv_pmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.3u
 xeb db vset etp etp sg13_lv_pmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.3u
@@ -146,8 +148,8 @@ xpad pa pa vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpaoff pa en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 xpboff pb en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
-* fast charge, fine part: 4 times the replica's shortfall into the line and
-* 4 times its excess out of it; a higher gain rings with the mirrors' delay
+* fast charge, fine part: 3 times the replica's shortfall into the line and
+* 3 times its excess out of it; a higher gain rings with the mirrors' delay
 * z1 and z2 idle at 50u so that they answer without delay
 xz2a z2 pa vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.3u
 xz2b z2 nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u

@@ -40,9 +40,9 @@ xtail9 tail tailgate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=
 xtail10 tail tailgate vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 
 * tail bias
-* vbn drives only xref, and buf_en opens the mirror output rather than the
-* reference branch, so turning the buffer on does not kick the shared bias
-* line; xref draws 50 ua whenever vbn is up
+* vbn stays up in power-down, so buf_en opens the reference branch's drain
+* as well as the mirror output; the bump on vbn stays small because only
+* the 4u reference hangs on it
 xref refd vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xrefsw pgate buf_en refd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
