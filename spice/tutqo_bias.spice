@@ -132,7 +132,7 @@ xsa na rcf sa sa sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=
 xsb nb rmf sb sb sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
 xsra stp sa vdd rppd w=1u l=1.67u
 xsrb stp sb vdd rppd w=1u l=1.67u
-* the capacitor bypasses them above about 500 mhz, a lead for the servo
+* the capacitor bypasses them above about 500 mhz, which adds phase margin
 xcsd sa sb cap_cmim w=14u l=14u
 xnad na na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
 xnbd nb nb vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.3u
