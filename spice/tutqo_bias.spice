@@ -88,7 +88,7 @@ xsin sob so vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l
 xsjp seen sob vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xsjn seen sob vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
-* fast sink, only above vhi, up to 150u
+* fast sink, only above vhi, up to 50u
 * the integrator alone is slow to pull the start-up overshoot down
 xft fts vbp vdd vdd sg13_lv_pmos w=19.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u l=0.3u
 xfs ftp enb fts vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
@@ -97,7 +97,7 @@ xfb fy vhi ftp ftp sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u 
 xfad fa fa vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.3u
 xfam fy fa vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.3u
 xfyd fy fy vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.26u
-xfyo vg fy vss vss sg13_lv_nmos w=12u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u l=0.26u
+xfyo vg fy vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.26u
 
 * replica of one core half at a quarter of a tail
 * nx=1 at a quarter of the tail current runs at the core's current density,
