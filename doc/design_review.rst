@@ -127,3 +127,101 @@ from schematic simulations.
      - The table states about 105 minutes.
      - CI time on a clean clone
      - See the CI log of the landing.
+
+Review of the first cut
+-----------------------
+
+The first cut ran whole in a sign-off and was read again, and the findings
+below were added. The figures in the failing case are those of the first
+cut's sign-off on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Run so far
+   * - DR12
+     - The proportional loop left det - dref at 205 mV against a Vref of
+       133 mV at typical in band 0, so READY tripped near 0.6 of the final
+       amplitude and met its invariant only behind the charge mask.
+     - blocking
+     - BIAS_DR12
+     - det - dref against Vref (loop_error_pct) and the trip ratio printed
+       by the wake and lock benches; rows ready_early and lock_ready
+     - RUN_DR12
+   * - DR13
+     - The start-up maximum came from a saturated replica: 4.3 mA at slow,
+       -40 C against 12.7 mA at fast, 125 C.
+     - blocking
+     - BIAS_DR13
+     - the start-up maximum of each tail printed by the bias bench; the
+       start margin of the drawn core (row core_start); lock rows;
+       vce_peak
+     - RUN_DR13
+   * - DR14
+     - A fixed start-up current held until charge falls overshot cold and
+       hot, and the loop was too slow to catch the envelope.
+     - blocking
+     - BIAS_DR14
+     - the peak-over-final envelope printed by the wake and lock benches;
+       wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
+       1.08 V, 125 C, band 3
+     - RUN_DR14
+   * - DR15
+     - The bias lines rebuilt from their rails at every enable, 9.7 ns at
+       slow, -40 C against 5 ns.
+     - major
+     - BIAS_DR15
+     - row bias_start at every corner; row pd_current
+     - RUN_DR15
+   * - DR16
+     - In band 3 the bank switches dropped the tank Q from 23 to about 15,
+       and the cores barely started at slow.
+     - major
+     - Each bank unit is a pair of 270 fF cap_cmim with a 768 um switch
+       between them, a switched-branch Q of 42 at slow, 125 C and 67 at
+       fast, 125 C. Bit 0 is one unit and bit 1 two repeated units.
+     - the tank Q of each band printed by the tune bench (q_band_0 to
+       q_band_3); rows out_swing and tune
+     - RUN_DR16
+   * - DR17
+     - The tuning missed both ends, 18.816 GHz at fast, -40 C and
+       19.33 GHz at slow, 125 C, with no allowance for the drawn core.
+     - major
+     - The fixed capacitor fell to about 0.44 pF and the bands were
+       re-centred on the extracted core, which carries 14.4 fF on each
+       collector against the 15 fF reserved for it.
+     - rows tune_low, tune_high and tune_overlap on the extracted core
+     - RUN_DR17
+   * - DR18
+     - The wake bench's final window came before buf_en rose at slow, the
+       lock kick came before the tails were up, and the tune bench measured
+       before the amplitude had settled.
+     - major
+     - The wake and lock measurements refuse a final window unless buf_en
+       has been high for 1 ns before it; the lock measurement refuses a kick
+       while a tail current still moves by more than 5% and prints each
+       tail's current at the kick; the tune measurement refuses a point
+       whose amplitude moved by more than 3% over its last nanosecond.
+     - tests of the measurements with a late buf_en, a kick on rising
+       tails and a growing amplitude, each of which must fail
+     - All three run in the project's tests.
+   * - DR19
+     - CI took 29 minutes on eight cores before the drawn core was added,
+       and the coil-port fault reran a 28 ns wake.
+     - major
+     - CI_DR19
+     - CI time on a clean clone
+     - RUN_DR19
+   * - DR20
+     - A 10% supply step in RUN moved the frequency by 155 MHz at
+       typical.
+     - minor
+     - Stated as supply pushing; no specification row.
+     - the mode-change bench vdd_step, which prints pushing_mhz
+     - RUN_DR20
