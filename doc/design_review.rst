@@ -150,7 +150,11 @@ cut's sign-off on the schematic.
        133 mV at typical in band 0, so READY tripped near 0.6 of the final
        amplitude and met its invariant only behind the charge mask.
      - blocking
-     - BIAS_DR12
+     - An integrating transconductor of 5 uA on det against vset charges the
+       tail gate line, with a one-sided 50 uA sink above vset plus two string
+       units against the start-up overshoot. Vref is twelve rppd units at
+       100 uA (about 200 mV), and the comparator trips at ten units, which
+       the detector law puts near 0.86 of the final amplitude.
      - det - dref against Vref (loop_error_pct) and the trip ratio printed
        by the wake and lock benches; rows ready_early and lock_ready
      - RUN_DR12
@@ -158,7 +162,12 @@ cut's sign-off on the schematic.
      - The start-up maximum came from a saturated replica: 4.3 mA at slow,
        -40 C against 12.7 mA at fast, 125 C.
      - blocking
-     - BIAS_DR13
+     - A replica of one core half (npn13G2 with Nx = 1 on a 120 um tail on the
+       gate line, its base fed like the cores') is sensed in rppd against
+       50 uA in 34 times the resistance, and a sense pair clamps the line
+       there, so the start-up maximum is about 6.1 mA a tail within 3% at
+       every corner. That is short of 1.3 times the largest regulated
+       current.
      - the start-up maximum of each tail printed by the bias bench; the
        start margin of the drawn core (row core_start); lock rows;
        vce_peak
@@ -167,7 +176,13 @@ cut's sign-off on the schematic.
      - A fixed start-up current held until charge falls overshot cold and
        hot, and the loop was too slow to catch the envelope.
      - blocking
-     - BIAS_DR14
+     - Fast charge drives the line in two parts, about 2 mA while the replica
+       is far below its maximum and then three times the remaining
+       difference either way, and it ends when the detector first sees half
+       of Vref (latched) or when charge falls. After charge the integrator
+       cannot charge the line past the replica's maximum. The start-up
+       envelope still overshoots about three times the regulated amplitude
+       in band 0.
      - the peak-over-final envelope printed by the wake and lock benches;
        wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
        1.08 V, 125 C, band 3
@@ -176,7 +191,9 @@ cut's sign-off on the schematic.
      - The bias lines rebuilt from their rails at every enable, 9.7 ns at
        slow, -40 C against 5 ns.
      - major
-     - BIAS_DR15
+     - vbn is never switched and IBIAS holds it in power-down; every mirror
+       that hangs on it (bias, detector, comparator, buffer) has its drain
+       switched. The PMOS line has a keeper of about 0.5 uA.
      - row bias_start at every corner; row pd_current
      - RUN_DR15
    * - DR16
@@ -215,7 +232,11 @@ cut's sign-off on the schematic.
      - CI took 29 minutes on eight cores before the drawn core was added,
        and the coil-port fault reran a 28 ns wake.
      - major
-     - CI_DR19
+     - The drawn core is simulated with the fingers of each varactor merged,
+       which keeps every transient at the schematic's speed; the coil-port
+       fault moved to the mode bench (an AC run of the powered-down macro,
+       row mode_phase); wake and lock take their run length as a
+       parameter.
      - CI time on a clean clone
      - RUN_DR19
    * - DR20

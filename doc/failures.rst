@@ -247,3 +247,137 @@ Fix: make merges the parallel fingers of each extracted MOS into one
 device with the summed width, areas and perimeters (layout/merge_fingers.tcl),
 and every simulation of the drawn core uses that netlist, which signoff
 matches against the schematic. The same wake run took 352 s.
+
+Bank switches far lossier than planned
+--------------------------------------
+
+Seen in an AC run of the first cut's bit-1 branch (10.9 um cap_cmim,
+48 um switch) at ss, 125 C: a Q of 4.1 where the plan assumed 20. The
+switch's on-resistance there is 960 to 1020 Ohm um, with 0.63 fF/um of
+off capacitance a side.
+
+Fix: the bank is built of equal units, each two 270 fF cap_cmim with a
+768 um switch, for a switched-branch Q of 42 at slow, 125 C, and the fixed
+capacitor shrank to make room for the switches' off capacitance.
+
+Extracted core lighter than its allowance
+-----------------------------------------
+
+Seen in the tune bench at fast once the drawn core replaced the 15 fF
+estimates: every band ran 150 to 200 MHz higher, and fast, -40 C missed the
+low end at 18.868 GHz. The extracted core carries about 18 fF less at
+0.2 V and 12 fF less at 0.9 V, differentially, and its varactor swing is
+about 6 fF smaller.
+
+Fix: the bands were re-centred on the extracted core with a 17 um fixed
+capacitor and 13.35 um bank units. Each of the plan's 60 MHz margins is
+still about 15 MHz short (18.7545 GHz at fast, -40 C; 19.4948 GHz at slow,
+125 C; a 44.8 MHz overlap at fast, 125 C), though the specification's
+limits hold.
+
+Tune waveform files misnamed
+----------------------------
+
+Seen in the tune bench at fast: the eight waveform files came out as
+tune_0, because ngspice ends a variable's name at the dot of
+$end.dat.
+
+Fix: the suffix comes from a variable of its own.
+
+PMOS diode saturated the replica
+--------------------------------
+
+Seen in the bias bench at slow, -40 C with the first replica: its
+collector sat at 0.28 V and the gate line was driven to VDD, because a
+2 mA PMOS diode needs 0.63 to 0.83 V at slow.
+
+Fix: the replica's current is sensed in rppd, and matched npn13G2
+followers bring both sense nodes down into a PMOS pair.
+
+Start-up maximum off by 30% across corners
+------------------------------------------
+
+Seen in the bias bench: 5.5 mA at slow, -40 C against 10.3 mA at fast,
+125 C. The servo's output mirrors saw drain voltages that followed the gate
+line, and its gain was low.
+
+Fix: the sense pair's two sides are compared at unit size and only the
+difference is scaled up for the line. The maximum now lies within 3% of
+its typical value at every corner.
+
+Start-up servo rang
+-------------------
+
+Seen in the bias bench at typical and at fast, 125 C: the gate line rang
+with a 2.5 to 3 ns period, from about 0.5 ns of delay through the mirror
+chain.
+
+Fix: three times the difference at the output, a degenerated sense pair
+with a 0.3 pF bypass, and the coarse 2 mA part only while the replica is
+far below its maximum. A capacitor on the replica's base, first added for
+stiffness, made a 3.3 ns pole and a slow creep of the maximum; it was
+removed. A smaller creep remains and keeps bias_start at 6.2 ns at slow,
+-40 C.
+
+Power-down current from the new bias
+------------------------------------
+
+Seen in the pd bench at fast, 125 C: first 89 uA, from a floating node
+driving an inverter, and then 12.5 uA, from the PMOS keeper and floating
+mirror gates that let the switched tails leak.
+
+Fix: a pull-up on the floating node in power-down, a keeper of half the
+current, mirror gates pulled up and a longer tail switch. The macro draws
+8.66 uA there.
+
+Reference string slow to recover
+--------------------------------
+
+Seen in the wake bench at typical: vset - dref wandered between 0.06 and
+0.3 V, because the 6.7 kOhm string was loaded and kicked by about 0.4 pF of
+pair gates.
+
+Fix: a 100 uA string of 5 um wide rppd units, which also raised Vref to
+about 200 mV.
+
+Bias bench spoiled by the cores
+-------------------------------
+
+Seen in the bias bench at typical with the new bias: the cores started
+from numerical noise during charge, and their start-up moved the tail
+currents that start_ns measures.
+
+Fix: 30 Ohm across each port in the bias bench, which holds the cores
+still while the tails are timed.
+
+Simulator stops in the start-up overshoot
+-----------------------------------------
+
+Seen in the wake bench at typical with a 7.3 mA start-up maximum: ngspice
+stopped with "timestep too small" in a core or detector npn13G2 at 5.9 to
+6.6 ns, while the envelope reached its current limit, 0.93 V differential,
+within 0.5 ns.
+
+Partial fix: the start-up maximum was lowered to about 6.1 mA and Vref
+raised to about 200 mV. The overshoot is still about three times the
+regulated amplitude in band 0, so READY rises after it (ready ratio 1.60 at
+typical), and the plan's 1.3 times the largest regulated current is not
+met.
+
+Amplitude loop limit cycles
+---------------------------
+
+Seen in the wake and loop benches at typical, and in the tune bench at
+fast, -40 C with charge held high (0.44 to 0.83 V, 4 ns period): READY
+fell again, and with charge falling at 3 ns the amplitude rang for 18 to
+20 ns. Near the threshold the oscillator's envelope answers the gate line
+slowly and nonlinearly.
+
+Tried: integrator tails of 20, 40 and 150 uA (limit cycles of 7 to 15 ns),
+a stronger fast sink of 0.75 to 1.5 mA and a floor at half the replica
+maximum (the gate line collapsed and the cores stopped for about 10 ns), a
+0.3 pF capacitor from det into the integrator (no damping), a bang-bang
+detector (limit cycles), and longer output mirrors (the servo oscillated).
+
+Partial fix: a 5 uA integrator with a weak one-sided sink, which settles at
+typical. Stability at the other corners rests on the loop bench.

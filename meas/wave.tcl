@@ -288,7 +288,10 @@ proc wave::kick_pattern {data} {
     if {$high <= 0} {
         error "wave: the kick never fires"
     }
-    set tkick [wave::first_crossing $t $kick [expr {$high / 2.0}] fall]
+    # the tank turns half a period within the pulse, so its middle is read
+    set trise [wave::first_crossing $t $kick [expr {$high / 2.0}] rise]
+    set tfall [wave::first_crossing $t $kick [expr {$high / 2.0}] fall $trise]
+    set tkick [expr {($trise + $tfall) / 2.0}]
     set values {}
     foreach k {1 2 3 4} {
         lappend values [wave::at $t [wave::column $data d$k] $tkick]

@@ -14,7 +14,7 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 xload outp outn vload 0 divider_load
 
 * equal kicks in the mode-3 pattern once the tails are up
-vkick kick 0 pwl(0 0 7n 0 7.005n 1 7.025n 1 7.03n 0)
+vkick kick 0 pwl(0 0 8.5n 0 8.505n 1 8.525n 1 8.53n 0)
 gk1 c1n c1p kick 0 2m
 gk2 c2n c2p kick 0 2m
 gk3 c3p c3n kick 0 2m

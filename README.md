@@ -2,7 +2,7 @@
 
 TUTQO is a 19.125 GHz quad-core LC VCO hard macro on IHP SG13G2 for the synthesizer of a 77 GHz FMCW radar. Four capacitively cross-coupled npn13G2 cores share two stacked two-port coils, so the tank impedance falls without four separate inductors, and the cores lock in phase through the coils' wanted mode. Each core tunes with sg13_lv MOS varactors and a two-bit cap_cmim bank. A MOS tail bias regulates the amplitude through an emitter-follower peak detector, a continuous-time comparator raises READY once the amplitude has arrived, a CML buffer drives the divider, and a small SystemVerilog sequencer orders the wake-up from power-down.
 
-This release is a first cut on transistors at the schematic level. Nothing is drawn yet, and the corners are not closed.
+The four cores' active devices and varactors are drawn, checked and extracted, and every whole-circuit simulation runs on the extracted core with the other blocks as schematics. The corners are not closed yet: `signoff/pending` lists every row still missed, with its best figure and reason.
 
 ## Block diagram
 
@@ -30,47 +30,34 @@ This release is a first cut on transistors at the schematic level. Nothing is dr
 
 ## Results
 
-The main function holds at the typical corner: from power-down the four cores start from seeded noise and settle within 0.0011 degrees of each other, READY rises 9.8 ns after EN, the macro draws 19.1 mA, and the buffer gives 0.62 V peak to peak into the divider's input. Many corner rows are still unmet in this first cut, and `signoff/pending` gives the reason for each.
+The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone. A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
 
-Every figure below is from the schematic, with no layout, in the run of `signoff run signoff/tutqo.toml` that `.ci/run` makes on a clean clone of this revision. The table was written from that run's report by `doc/results_table.py`. A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure.
+<!-- results: begin -->
+<!-- results: end -->
 
-| Row | Limit | Figure (schematic) | Status |
-|---|---|---|---|
-| main_typical | at most 10 deg | 0.0010932 deg (at most 10) at typical | pass |
-| main | at most 10 deg | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.205e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.x... | error |
-| tune_low | at most 18.8 GHz | 18.8164 GHz (at most 18.8) at fast temp=-40; 6 values from 16.889 to 18.816, 1 outside | fail |
-| tune_high | at least 19.45 GHz | 19.3297 GHz (at least 19.45) at slow temp=125; 6 values from 19.33 to 20.768, 2 outside | fail |
-| tune_overlap | at least 0 MHz | 120 MHz (at least 0) at fast temp=125; 6 values from 120 to 462.5 | pass |
-| lock_phase | at most 10 deg | 20 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.2561300291913183e-9 | error |
-| lock_start | at least 0.8 | 20 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.2561300291913183e-9 | error |
-| lock_ready | at least 0.7 | 20 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.2561300291913183e-9 | error |
-| wake_time | at most 20 ns | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.205e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.x... | error |
-| ready_early | at least 0.7 | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.205e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.x... | error |
-| out_swing | at least 0.3 V | 9.89925e-06 V (at least 0.3) at slow temp=-40; 6 values from 9.8993e-06 to 0.64553, 2 outside | fail |
-| vce_peak | at most 1.5 V | 1 of 3 runs gave no value: at fast temp=125, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.205e-09, timestep = 1.875e-24: trouble with xdut.xanalo... | error |
-| pd_current | at most 10 uA | 7.46222 uA (at most 10) at fast | pass |
-| idd_active | at most 32 mA | 19.1226 mA (at most 32) at typical | pass |
-| bias_start | at most 5 ns | 9.72859 ns (at most 5) at slow; 3 values from 4.7277 to 9.7286, 2 outside | fail |
-| loop_stability | at most 20 % | overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin... | fail |
-| model_freq | at most 0.5 % | there is no [[bench]] named model yet | fail |
-| seq_bench | at most 0 | 0 (at most 0) at typical | pass |
-| seq_reset | at most 0 | 0 (at most 0) at typical | pass |
-| flow_slack_slow | at least 0 ns | there is no [[bench]] named flow yet | fail |
-| flow_slack_fast | at least 0 ns | there is no [[bench]] named flow yet | fail |
-| flow_route | at most 0 | there is no [[bench]] named flow yet | fail |
-| phase_noise | at most -100 dBc/Hz | -111.401 dBc/Hz (at most -100) at fast; 3 values from -113.41 to -111.4 | printed (stretch) |
-| coil_l1 | at least 78.6 pH, at most 81.8 pH | 80.2017 pH (at least 78.6, at most 81.8) at typical | pass |
-| coil_q1 | at least 23.62, at most 24.58 | 24.1015 (at least 23.62, at most 24.58) at typical | pass |
-| coil_l3 | at least 32.54 pH, at most 33.86 pH | 33.2 pH (at least 32.54, at most 33.86) at typical | pass |
-| coil_q3 | at least 13.23, at most 13.77 | 13.5009 (at least 13.23, at most 13.77) at typical | pass |
-| coil_l4 | at least 158.8 pH, at most 165.2 pH | 162.03 pH (at least 158.8, at most 165.2) at typical | pass |
-| coil_q4 | at least 6.45, at most 6.71 | 6.58076 (at least 6.45, at most 6.71) at typical | pass |
+![Drawn core](doc/tutqo_core.png)
 
-![Wake at typical](doc/wake_typical.png)
-
-The plot is the typical wake run of the same sign-off, drawn by `make plot` (doc/plot_wake.py): the four cores' differential voltages lie on top of each other.
+The drawn core (doc/tutqo_core.png, made by `make layout-plot` from the built GDS) holds the eight npn13G2 and eight varactors, four cores at quarter turns about the centre. Its extraction carries 14.4 fF on each collector, inside the 15 fF that the tuning plan reserves.
 
 The phase-noise row is a Leeson estimate from .noise of one core transistor and the tank Q of the powered-down macro, since ngspice has no periodic noise analysis.
+
+## Benches
+
+| Bench | Analysis | Figures | Rows |
+|---|---|---|---|
+| wake | transient of the whole macro from power-down, band 0, VTUNE 0.9 V, seeded noise, EN falling at the end | wake_ns, ready_ratio, phase_deg, vce_max_v, idd_ma, envelope, loop_error_pct | main_typical, main, wake_time, ready_early, vce_peak, idd_active |
+| lock | transient from power-down, band 3, VTUNE 0.2 V, unequal kick with core 3 anti-phase once the tails settle, 10 mismatch samples | phase_deg, amp_ratio, ready_ratio, tail_kick_ma_1 to _4, envelope, loop_error_pct | lock_phase, lock_start, lock_ready |
+| tune | AC of the powered-down macro per band, then eight transients (bands 0 to 3, VTUNE 0.2 and 0.9 V) | q_band_0 to _3, fmin_ghz, fmax_ghz, overlap_mhz, out_vpp | tune_low, tune_high, tune_overlap, out_swing |
+| loop | transient of the settled macro, IBIAS stepped by 10% | overshoot_pct | loop_stability |
+| pd | transient in power-down, clock running | idd_ua | pd_current |
+| bias | transient of the bias with cores, coil, detector and the real sequencer | start_ns, tail_max_ma_1 to _4 | bias_start |
+| mode | AC of the powered-down macro, in-phase drive at the four ports | mode1_ghz, spread_deg | mode_phase |
+| coil | AC of the coil model in each mode pattern | l1_ph, q1, l3_ph, q3, l4_ph, q4 | coil_l1 to coil_q4 |
+| pn | .noise of a core transistor and the tank Q | pn_1mhz_dbchz (estimate) | phase_noise (stretch) |
+| seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
+| core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma | core_start |
+
+Runs too long for CI are make targets whose records, failures included, are committed in doc/: `make lock-sweep` (50 seeds at each temperature end, doc/lock_sweep.rst), `make crossings` (each block's short benches at the crossed corners, doc/crossings.rst) and `make modes` (mode changes and bad inputs, doc/modes.rst). A record that is not in doc/ has not been run on this revision.
 
 ## Ports
 
@@ -87,16 +74,18 @@ The phase-noise row is a Leeson estimate from .noise of one core transistor and 
 
 ## Operation
 
-EN powers the bias, the detector and the comparator directly. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. While charge is high the error amplifier's output drives the tail gate line without the loop filter, so the tails reach their start-up level quickly. The amplitude loop then holds the detector output one Vref (about 0.13 V) above its matched reference, and the comparator trips at six sevenths of Vref. Once READY is synchronized, the sequencer enables the buffer.
+EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. Fast charge drives the tail gate line to the start-up maximum, which a replica of one core half sets at about 6.1 mA a tail at every corner, and it ends as soon as the detector first sees half of Vref or when charge falls. An integrating amplitude loop then holds the detector output one Vref (about 0.2 V) above its matched reference, and the comparator trips at ten twelfths of Vref. Once READY is synchronized, the sequencer enables the buffer.
 
 ## Use
 
 The tools needed are ngspice 45, Yosys with read_slang, Tcl 8.6, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
-    make wake     # the whole macro wakes from power-down at the typical corner and prints its figures
-    make test     # the project's own tests
+    make all                               # sequencer netlist, drawn core and its extraction
+    make wake                              # the whole macro wakes from power-down at the typical corner
+    make sim BENCH=lock CORNER=slow        # any bench at any corner
+    make test                              # the project's own tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does on a clean clone.
+`make signoff` runs the sign-off of the macro, `make results` rewrites the tables above from the last sign-off, and `.ci/run` does what CI does on a clean clone. The tools needed are also Magic, Netgen, KLayout with the kit's PCells, and Icarus Verilog.
 
 ## Layout of the repository
 
@@ -104,11 +93,13 @@ The tools needed are ngspice 45, Yosys with read_slang, Tcl 8.6, GNU make, the I
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the top level tutqo.spice |
 | rtl/, syn/ | the sequencer and its Yosys script, which writes build/tutqo_seq.spice |
-| benches/ | ngspice testbenches and the next-stage load |
-| meas/ | waveform measurements in Tcl, run after the wake and lock benches |
-| tests/ | tests of the measurements, their cases, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ | the Magic script of the drawn core, the npn13G2 PCell script and the finger merge of its extraction |
+| benches/ | ngspice testbenches, the shared stimulus, the next-stage load and the mode-change benches |
+| meas/ | waveform measurements in Tcl, run after the wake, lock, tune and mode-change benches |
+| tests/ | tests of the measurements and the finger merge, their cases, and the planted faults |
+| signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
+| runs/ | the configurations of the records too long for CI, with the text of each record |
+| doc/ | the design review table, the design failures, the records and the scripts that write the tables and plots |
 
 ## References
 
