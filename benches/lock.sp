@@ -23,7 +23,7 @@ gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
 gk4 c4n c4p kick 0 1.1m
 
-.param tstop=28n
+.param tstop=22n
 .csparam tstop={tstop}
 
 .control

@@ -157,7 +157,7 @@ cut's sign-off on the schematic.
        the detector law puts near 0.86 of the final amplitude.
      - det - dref against Vref (loop_error_pct) and the trip ratio printed
        by the wake and lock benches; rows ready_early and lock_ready
-     - RUN_DR12
+     - Typical: det - dref within 2.1% of Vref and READY at 1.29 of the final amplitude, after the start-up overshoot, in the wake bench. The 0.80 to 0.95 window is not met, and the other corners are given by the sign-off of CI.
    * - DR13
      - The start-up maximum came from a saturated replica: 4.3 mA at slow,
        -40 C against 12.7 mA at fast, 125 C.
@@ -171,7 +171,7 @@ cut's sign-off on the schematic.
      - the start-up maximum of each tail printed by the bias bench; the
        start margin of the drawn core (row core_start); lock rows;
        vce_peak
-     - RUN_DR13
+     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical; core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met.
    * - DR14
      - A fixed start-up current held until charge falls overshot cold and
        hot, and the loop was too slow to catch the envelope.
@@ -186,7 +186,7 @@ cut's sign-off on the schematic.
      - the peak-over-final envelope printed by the wake and lock benches;
        wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
        1.08 V, 125 C, band 3
-     - RUN_DR14
+     - Envelope 1.46 at typical. At slow and fast the overshoot of a 6.1 mA maximum stopped ngspice, so the maximum was lowered; the corners are given by the sign-off of CI.
    * - DR15
      - The bias lines rebuilt from their rails at every enable, 9.7 ns at
        slow, -40 C against 5 ns.
@@ -195,7 +195,7 @@ cut's sign-off on the schematic.
        that hangs on it (bias, detector, comparator, buffer) has its drain
        switched. The PMOS line has a keeper of about 0.5 uA.
      - row bias_start at every corner; row pd_current
-     - RUN_DR15
+     - bias_start 3.12 ns at typical, 4.86 ns at fast and 6.14 ns at slow (unmet); pd_current 8.66 uA at fast, 125 C.
    * - DR16
      - In band 3 the bank switches dropped the tank Q from 23 to about 15,
        and the cores barely started at slow.
@@ -205,7 +205,7 @@ cut's sign-off on the schematic.
        fast, 125 C. Bit 0 is one unit and bit 1 two repeated units.
      - the tank Q of each band printed by the tune bench (q_band_0 to
        q_band_3); rows out_swing and tune
-     - RUN_DR16
+     - q_band_0 to q_band_3 of 17.3 to 14.4 at slow, 125 C, where the coil alone limits the tank to about 17.5.
    * - DR17
      - The tuning missed both ends, 18.816 GHz at fast, -40 C and
        19.33 GHz at slow, 125 C, with no allowance for the drawn core.
@@ -214,7 +214,7 @@ cut's sign-off on the schematic.
        re-centred on the extracted core, which carries 14.4 fF on each
        collector against the 15 fF reserved for it.
      - rows tune_low, tune_high and tune_overlap on the extracted core
-     - RUN_DR17
+     - With the first repaired bias every tune row held at fast and slow at both temperature ends; with the present loop some points do not settle, see signoff/pending.
    * - DR18
      - The wake bench's final window came before buf_en rose at slow, the
        lock kick came before the tails were up, and the tune bench measured
@@ -238,11 +238,11 @@ cut's sign-off on the schematic.
        row mode_phase); wake and lock take their run length as a
        parameter.
      - CI time on a clean clone
-     - RUN_DR19
+     - See the time of the CI run of this revision.
    * - DR20
      - A 10% supply step in RUN moved the frequency by 155 MHz at
        typical.
      - minor
      - Stated as supply pushing; no specification row.
      - the mode-change bench vdd_step, which prints pushing_mhz
-     - RUN_DR20
+     - Not run on this revision (make modes).

@@ -107,11 +107,12 @@ xrbr rbase vbb vss rppd w=0.5u l=12.2u
 xrq rc rbase er vss npn13G2 Nx=1
 xrt er vg vss vss sg13_lv_nmos w=120u ng=30 as=24p ad=22.8p ps=140u pd=131.4u l=0.13u
 
-* replica current sensed in rppd against 50u in 34 times the resistance,
-* so the start-up maximum is 4 x 34 x 50u, near 6.5 ma a tail; a pmos
-* diode here would saturate the replica at slow, 125 c
+* replica current sensed in rppd against 50u in 25 times the resistance,
+* so the start-up maximum is 4 x 25 x 50u, near 4.4 ma a tail; a higher
+* maximum overshoots into a core saturation where ngspice loses the
+* npn13g2, and a pmos diode here would saturate the replica at slow, 125 c
 xrs vdd rc vss rppd w=8u l=2u
-xrm vdd rm vss rppd w=1u l=9.45u
+xrm vdd rm vss rppd w=1u l=6.9u
 xim rms vbn vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
 xims rm en rms vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
