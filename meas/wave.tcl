@@ -280,17 +280,25 @@ proc wave::macro_figures {data vdd window} {
         phases $phases]
 }
 
-# the lock bench's starting pattern: core 3 against cores 1, 2 and 4
-proc wave::kick_pattern {data} {
+# rising and falling edge of the kick pulse
+proc wave::kick_edges {data} {
     set t [wave::time $data]
     set kick [wave::column $data kick]
     set high [wave::maximum $kick]
     if {$high <= 0} {
         error "wave: the kick never fires"
     }
-    # the tank turns half a period within the pulse, so its middle is read
     set trise [wave::first_crossing $t $kick [expr {$high / 2.0}] rise]
     set tfall [wave::first_crossing $t $kick [expr {$high / 2.0}] fall $trise]
+    return [list $trise $tfall]
+}
+
+# the lock bench's starting pattern: core 3 against cores 1, 2 and 4
+proc wave::kick_pattern {data} {
+    set t [wave::time $data]
+
+    # the tank turns half a period within the pulse, so its middle is read
+    lassign [wave::kick_edges $data] trise tfall
     set tkick [expr {($trise + $tfall) / 2.0}]
     set values {}
     foreach k {1 2 3 4} {
@@ -305,12 +313,7 @@ proc wave::kick_pattern {data} {
 # settled within 5% over the half nanosecond before
 proc wave::kick_tails {data} {
     set t [wave::time $data]
-    set kick [wave::column $data kick]
-    set high [wave::maximum $kick]
-    if {$high <= 0} {
-        error "wave: the kick never fires"
-    }
-    set tkick [wave::first_crossing $t $kick [expr {$high / 2.0}] rise]
+    set tkick [lindex [wave::kick_edges $data] 0]
     set currents {}
     foreach k {1 2 3 4} {
         set i [wave::column $data i$k]

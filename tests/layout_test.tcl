@@ -2,33 +2,7 @@
 source [file join [file dirname [info script]] .. layout merge_fingers.tcl]
 
 set here [file dirname [file normalize [info script]]]
-set passed 0
-set failed 0
-
-proc check {name script expected} {
-    global passed failed
-    if {[catch {uplevel 1 $script} value]} {
-        set value "error: $value"
-    }
-    if {$value eq $expected} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: got $value, expected $expected"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: expected an error matching '$pattern', got '$message'"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 proc slurp {path} {
     set handle [open $path r]
