@@ -66,8 +66,9 @@ results:
 
 # doc/wake_typical.png from the typical wake run of the last sign-off
 plot:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
-		"wake at typical, signoff run of the whole configuration"
+		"wake at typical, extracted core, sign-off run of the whole configuration"
 
 # records too long for CI, written into doc/ with their failures; the
 # target still fails when a row is missed

@@ -31,12 +31,11 @@ let z3 = v(c3p)-v(c3n)
 let z4 = v(c4p)-v(c4n)
 let total = mag(z1)+mag(z2)+mag(z3)+mag(z4)
 let top = vecmax(total)
-meas ac fpeak when total=top
-let mode1_ghz = fpeak/1e9
-echo "mode1_ghz = $&mode1_ghz"
 
-* phase and magnitude of each port at the resonance
+* the resonance is the sweep point of the largest response; a level search
+* for the maximum itself finds no crossing
 let k = 0
+let at = -1
 let count = length(total)
 while k lt count
   if total[k] eq top
@@ -44,6 +43,11 @@ while k lt count
   end
   let k = k + 1
 end
+let f = real(frequency)
+let mode1_ghz = f[at]/1e9
+echo "mode1_ghz = $&mode1_ghz"
+
+* phase and magnitude of each port at the resonance
 let p1 = 180/pi*ph(z1[at])
 let p2 = 180/pi*ph(z2[at])
 let p3 = 180/pi*ph(z3[at])

@@ -35,6 +35,10 @@ The tables below are written by `make results` from the reports of the last `sig
 <!-- results: begin -->
 <!-- results: end -->
 
+![Wake at typical](doc/wake_typical.png)
+
+The plot is the typical wake run of the CI sign-off at commit 5d9798a, drawn by `make plot` (doc/plot_wake.py) on the extracted core: the four cores' differential voltages lie on top of each other, the start-up overshoot decays under the amplitude loop, and READY rises at 11 ns, 9.7 ns after EN.
+
 ![Drawn core](doc/tutqo_core.png)
 
 The drawn core (doc/tutqo_core.png, made by `make layout-plot` from the built GDS) holds the eight npn13G2 and eight varactors, four cores at quarter turns about the centre. Its extraction carries 14.4 fF on each collector, inside the 15 fF that the tuning plan reserves.
