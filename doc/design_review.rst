@@ -157,7 +157,7 @@ cut's sign-off on the schematic.
        the detector law puts near 0.86 of the final amplitude.
      - det - dref against Vref (loop_error_pct) and the trip ratio printed
        by the wake and lock benches; rows ready_early and lock_ready
-     - Typical: det - dref within 2.1% of Vref and READY at 1.29 of the final amplitude, after the start-up overshoot, in the wake bench. The 0.80 to 0.95 window is not met, and the other corners are given by the sign-off of CI.
+     - In the sign-off of CI: at typical det - dref lies within 2.1% of Vref and READY rises at 1.29 of the final amplitude, after the start-up overshoot, so the 0.80 to 0.95 window is not met. At slow, -40 C the loop limit-cycles (error -25%) and READY falls again; at slow, 125 C in band 3 the detector stays at 137 mV against 214 mV.
    * - DR13
      - The start-up maximum came from a saturated replica: 4.3 mA at slow,
        -40 C against 12.7 mA at fast, 125 C.
@@ -171,7 +171,7 @@ cut's sign-off on the schematic.
      - the start-up maximum of each tail printed by the bias bench; the
        start margin of the drawn core (row core_start); lock rows;
        vce_peak
-     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical; core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met.
+     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical, and core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met, and in the lock bench at slow, 125 C the tails stay clamped near 5.6 mA below the regulated amplitude. Under mismatch the tail current at the kick spread from 3.6 to 5.0 mA at slow, -40 C.
    * - DR14
      - A fixed start-up current held until charge falls overshot cold and
        hot, and the loop was too slow to catch the envelope.
@@ -186,7 +186,7 @@ cut's sign-off on the schematic.
      - the peak-over-final envelope printed by the wake and lock benches;
        wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
        1.08 V, 125 C, band 3
-     - Envelope 1.46 at typical. At slow and fast the overshoot of a 6.1 mA maximum stopped ngspice, so the maximum was lowered; the corners are given by the sign-off of CI.
+     - Envelope 1.46 at typical. A 6.1 mA maximum stopped ngspice in the overshoot at every corner and was lowered to 4.4 mA; at fast, 125 C ngspice still stops at 19.5 ns, and at fast, -40 C READY falls again at 13.5 ns.
    * - DR15
      - The bias lines rebuilt from their rails at every enable, 9.7 ns at
        slow, -40 C against 5 ns.
@@ -214,7 +214,7 @@ cut's sign-off on the schematic.
        re-centred on the extracted core, which carries 14.4 fF on each
        collector against the 15 fF reserved for it.
      - rows tune_low, tune_high and tune_overlap on the extracted core
-     - With the first repaired bias every tune row held at fast and slow at both temperature ends; with the present loop some points do not settle, see signoff/pending.
+     - In the sign-off of CI four of the six tune runs settle, with 17.06 to 17.92 GHz at the low end, at least 19.477 GHz at the high end and at least 79.7 MHz of overlap; fast, -40 C does not settle in 18 ns and fast, 125 C stops in the bias replica.
    * - DR18
      - The wake bench's final window came before buf_en rose at slow, the
        lock kick came before the tails were up, and the tune bench measured
@@ -238,7 +238,7 @@ cut's sign-off on the schematic.
        row mode_phase); wake and lock take their run length as a
        parameter.
      - CI time on a clean clone
-     - See the time of the CI run of this revision.
+     - The CI run of this revision took 36 minutes on eight cores (252 CPU minutes), over the 30-minute aim. The tune bench takes about 20 minutes a run for its eight transients, and the lock bench 20 runs of 22 ns.
    * - DR20
      - A 10% supply step in RUN moved the frequency by 155 MHz at
        typical.

@@ -381,3 +381,44 @@ detector (limit cycles), and longer output mirrors (the servo oscillated).
 
 Partial fix: a 5 uA integrator with a weak one-sided sink, which settles at
 typical. Stability at the other corners rests on the loop bench.
+
+Start-up maximum against the simulator
+--------------------------------------
+
+Seen in the wake bench on the extracted core with the repaired bias and a
+6.1 mA start-up maximum: ngspice stopped with "timestep too small" in a
+core npn13G2 at 13.8 ns at typical, 9.97 ns at slow and 4.24 ns at fast,
+while the overshoot drove the cores to 0.97 V differential.
+
+Attempts, each on the typical wake:
+
+- 6.1 mA (rppd ratio 34): stopped at 13.8 ns;
+- 5.2 mA (ratio 29): stopped at 7.5 ns;
+- 4.4 mA (ratio 25): ran through, envelope 1.46, main_typical met at
+  0.0009 deg.
+
+The 4.4 mA maximum is built. In the sign-off it holds core_start (1.25 at
+slow, 125 C) but clamps the tails near 5.6 mA in band 3 at slow, 125 C,
+under the regulated amplitude, so the lock rows fail there; fast, 125 C
+still stops at 19.5 ns. The overshoot itself has to go, by a loop fast
+enough to catch the envelope, before the maximum can rise again.
+
+Lock kick pattern read at the pulse's end
+-----------------------------------------
+
+Seen in the lock bench at slow, -40 C: the measurement refused every
+sample because the port voltages at the end of the 25 ps kick were a few
+millivolts with mixed signs. At 17 GHz the tank turns almost half a period
+within the pulse, so its voltage has nearly returned to zero by then.
+
+Fix: the pattern is read at the middle of the pulse, where each port
+stands at 9 to 13 mV with the kick's sign.
+
+Mode-1 resonance search found nothing
+-------------------------------------
+
+Seen in the mode bench in the sign-off: the level search for the largest
+response found no crossing, since the maximum is touched and not crossed,
+and the coil-port fault could then catch nothing.
+
+Fix: the resonance is the sweep point of the largest response.

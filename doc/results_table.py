@@ -28,7 +28,8 @@ def load(path):
         config = tomllib.load(handle)
     rows = []
     if "include" in config:
-        rows += load(config["include"])[1]
+        included, rows = load(config["include"])
+        config.setdefault("kind", included.get("kind"))
     rows += config.get("spec", [])
     return config, rows
 

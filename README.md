@@ -30,9 +30,55 @@ The four cores' active devices and varactors are drawn, checked and extracted, a
 
 ## Results
 
-The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone. A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
+The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from the CI run of commit 502150c (36 minutes on eight cores). A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
 
 <!-- results: begin -->
+Configuration tutqo (models), verdict OPEN.
+
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| main_typical | at most 10 deg | 0.000909634 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| main | at most 10 deg | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
+| tune_low | at most 18.8 GHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
+| tune_high | at least 19.45 GHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
+| tune_overlap | at least 0 MHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
+| lock_phase | at most 10 deg | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
+| lock_start | at least 0.8 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
+| lock_ready | at least 0.7 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
+| wake_time | at most 20 ns | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
+| ready_early | at least 0.7 | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
+| out_swing | at least 0.3 V | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
+| vce_peak | at most 1.5 V | 2 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.3493675393415072e-8 before the end of t... | extracted core, schematic rest | error |
+| pd_current | at most 10 uA | 8.56542 uA (at most 10) at fast | extracted core, schematic rest | pass |
+| idd_active | at most 32 mA | 20.9816 mA (at most 32) at typical | extracted core, schematic rest | pass |
+| bias_start | at most 5 ns | 6.14234 ns (at most 5) at slow; 3 values from 3.1231 to 6.1423, 1 outside | extracted core, schematic rest | fail |
+| loop_stability | at most 20 % | overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin... | extracted core, schematic rest | fail |
+| model_freq | at most 0.5 % | there is no [[bench]] named model yet | Verilog-A model and schematic | fail |
+| seq_bench | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
+| seq_reset | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
+| flow_slack_slow | at least 0 ns | there is no [[bench]] named flow yet | routed sequencer | fail |
+| flow_slack_fast | at least 0 ns | there is no [[bench]] named flow yet | routed sequencer | fail |
+| flow_route | at most 0 | there is no [[bench]] named flow yet | routed sequencer | fail |
+| phase_noise | at most -100 dBc/Hz | -111.549 dBc/Hz (at most -100) at fast; 3 values from -113.52 to -111.55 | one core transistor and the tank | printed (stretch) |
+| coil_l1 | at least 78.6 pH, at most 81.8 pH | 80.2017 pH (at least 78.6, at most 81.8) at typical | coil model | pass |
+| coil_q1 | at least 23.62, at most 24.58 | 24.1015 (at least 23.62, at most 24.58) at typical | coil model | pass |
+| coil_l3 | at least 32.54 pH, at most 33.86 pH | 33.2 pH (at least 32.54, at most 33.86) at typical | coil model | pass |
+| coil_q3 | at least 13.23, at most 13.77 | 13.5009 (at least 13.23, at most 13.77) at typical | coil model | pass |
+| coil_l4 | at least 158.8 pH, at most 165.2 pH | 162.03 pH (at least 158.8, at most 165.2) at typical | coil model | pass |
+| coil_q4 | at least 6.45, at most 6.71 | 6.58076 (at least 6.45, at most 6.71) at typical | coil model | pass |
+| mode_phase | at most 10 deg | 6.38405e-06 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| faults: seq_short_charge | | caught by spec:seq_bench: 13 (at most 0) at typical | | pass |
+| faults: coil_port_swapped | | caught by spec:mode_phase: 180.88 deg (at most 10) at typical | | pass |
+
+Configuration tutqo_core (analog), verdict PASS.
+
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| core_start | at least 1 | 1.25383 (at least 1) at slow temp=125; 6 values from 1.2538 to 3.6147 | extracted core, schematic rest | pass |
+| drc: tutqo_core | | no violation | | pass |
+| lvs: tutqo_core | | 16 devices and 25 ports match | | pass |
+| pex: tutqo_core | | 150.7 fF and 0 resistors of wiring in build/signoff/tutqo_core/netlists/tutqo_core.spice | | pass |
+| faults: core_collector_crossed | | caught by lvs:tutqo_core: the ports c1p and c1n are shorted; the ports c2p and c2n are shorted; the ports c3p and c3n are shorted; the ports c4p and c4n are ... | | pass |
 <!-- results: end -->
 
 ![Wake at typical](doc/wake_typical.png)
