@@ -3,8 +3,11 @@ Design review
 
 The design review of the plan found the faults below, each with a failing
 case. The table keeps each finding with its severity, the fix as built, the
-run or test that covers it, and what of that has run so far. Figures are
-from schematic simulations.
+run or test that covers it, and what of that has run so far. Figures of
+the plan's review (DR1 to DR11) are from schematic simulations of the first
+cut; those of the first cut's review (DR12 to DR20) are from the CI
+sign-off of commit 502150c, on the extracted core with the other blocks as
+schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1

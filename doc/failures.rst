@@ -1,8 +1,13 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause and the fix. The runs named are
-schematic simulations of the whole macro or of one block.
+Each entry gives what was seen, its cause and the fix. The entries up to
+"Simulator stops at the fast corner" come from schematic runs of the first
+cut. Of the later ones, the bias block's own runs (from "PMOS diode
+saturated the replica" to "Amplitude loop limit cycles") used the schematic
+core, and every run that names the drawn or extracted core, the tune bench
+after re-centring, or the start-up maximum against the simulator used the
+extracted core with the other blocks as schematics.
 
 Fast charge overrode the amplitude loop
 ---------------------------------------
