@@ -1,23 +1,11 @@
 * bias: start-up of the tail bias with the real sequencer driving charge
 
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
+.param vt=0.55 code0=0 code1=0 clkon=1 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
 
-vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
-rclk clks clka 200
-xclk clk clka vdrv 0 sg13g2_buf_1
 ven ens 0 pwl(0 0 1n 0 1.06n {vdd})
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-
-iib 0 ibias 100u
-vvt vts 0 0.55
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 0
-rb0 b0s band0 1k
-vb1 b1s 0 0
-rb1 b1s band1 1k
 
 xcore c1p c1n b1p b1n e1 vt1 c2p c2n b2p b2n e2 vt2
 + c3p c3n b3p b3n e3 vt3 c4p c4n b4p b4n e4 vt4 0 tutqo_core

@@ -2,25 +2,12 @@
 .include spice/tutqo.spice
 .include benches/divider_load.spice
 
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vload vload 0 1.08
+.param vt=0.9 code0=0 code1=0 clkon=1 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
 
-vclk clks 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
-rclk clks clka 200
-xclk clk clka vdrv 0 sg13g2_buf_1
 ven ens 0 0
 ren ens ena 200
 xen en ena vdrv 0 sg13g2_buf_1
-
-iib 0 ibias 100u
-vvt vts 0 0.9
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 0
-rb0 b0s band0 1k
-vb1 b1s 0 0
-rb1 b1s band1 1k
 
 xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo

@@ -2,21 +2,14 @@
 .include spice/tutqo.spice
 .include benches/divider_load.spice
 
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vload vload 0 1.08
-
 * the macro powered down, so its tank is passive, middle of band 1
-ven en 0 0
-vclk clk 0 0
-iib 0 ibias 100u
-vvt vts 0 0.55
-rvt vts vtune 1k
-cvt vtune 0 1p
-vb0 b0s 0 {vdd}
-rb0 b0s band0 1k
-vb1 b1s 0 0
-rb1 b1s band1 1k
+.param vt=0.55 code0=1 code1=0 clkon=0 ib=100u tstep=1 vstep=1 istep=1
+.include benches/stimulus.spice
+
+ven ens 0 0
+ren ens ena 200
+xen en ena vdrv 0 sg13g2_buf_1
+
 xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
@@ -43,6 +36,8 @@ rqn qout 0 1k noisy=0
 btk tk 0 v=temper+273.15
 
 .control
+* the tuning source's ac drive serves the wake bench's noise run only
+alter vvt acmag = 0
 op
 let tkel = v(tk)
 set tkel = "$&tkel"

@@ -18,6 +18,7 @@ OTHER_NETLISTS = {
     "coil": "coil model",
     "seq": "RTL in Icarus",
     "pn": "one core transistor and the tank",
+    "detector": "detector, comparator and bias",
     "model": "Verilog-A model and schematic",
     "flow": "routed sequencer",
 }

@@ -1,5 +1,6 @@
 # tests of the waveform measurements, on synthetic traces with known answers
 source [file join [file dirname [info script]] .. meas wave.tcl]
+source [file join [file dirname [info script]] .. meas detector.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [pwd] build tests meas]
@@ -85,6 +86,55 @@ proc tune_points {frequencies swings} {
         dict set points $key [dict create f_ghz $f vpp $vpp]
     }
     return $points
+}
+
+# a detector ramp: d grows from a0 to a1 (differential amplitude) between
+# tramp and the end, det - dref follows gain times the amplitude with a
+# ripple at twice the tone, vref and trip hold still, and ready rises where
+# the amplitude reaches ratio times vref / gain (falls there with swap)
+proc detector_trace {path args} {
+    array set p {
+        f 19.125e9 step 2e-12 stop 30e-9 tramp 2e-9 a0 0.25 a1 0.65
+        gain 0.4 vref 0.2 trip 0.17 ratio 0.86 ripple 0.003 swap 0 vdd 1.2
+    }
+    array set p $args
+    set final [expr {$p(vref) / $p(gain)}]
+    set f [open $path w]
+    puts $f "time d det vref trip ready ramp"
+    set pi 3.141592653589793
+    set count [expr {int(round($p(stop) / $p(step)))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $p(step)}]
+        set share [expr {max(0.0, ($t - $p(tramp)) / ($p(stop) - $p(tramp)))}]
+        set amplitude [expr {$p(a0) + ($p(a1) - $p(a0)) * $share}]
+        set phase [expr {2 * $pi * $p(f) * $t}]
+        set d [expr {$amplitude * sin($phase)}]
+        set det [expr {$p(gain) * $amplitude + $p(ripple) * cos(2 * $phase)}]
+        set high [expr {$amplitude >= $p(ratio) * $final}]
+        if {$p(swap)} {set high [expr {!$high}]}
+        set ready [expr {$high ? $p(vdd) : 0.0}]
+        if {[info exists p(tdrop)] && $t >= $p(tdrop) && $t < $p(tdrop) + 1e-9} {
+            set ready 0.0
+        }
+        set ramp [expr {$t >= $p(tramp) ? 1 : 0}]
+        puts $f [format "%.6e %.6e %.6e %.6e %.6e %.4f %d" $t $d $det $p(vref) $p(trip) $ready $ramp]
+    }
+    close $f
+    return $path
+}
+
+proc detector_figure {path name} {
+    return [dict get [detector::figures [wave::read $path] 1.2] $name]
+}
+
+# the post script in its own run folder; its exit status and output
+proc detector_script {folder} {
+    global env here
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 1.2
+    set status [catch {exec tclsh [file join $here .. meas detector.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+    return [list $status $output]
 }
 
 proc figure {path name {window enfall} {vdd 1.2}} {
@@ -179,6 +229,48 @@ fails "ready that falls again" {figure $path wake_ns} "*ready falls again*"
 set path [trace [file join $scratch flat.dat] finals {0 0 0 0}]
 fails "cores never oscillate" {figure $path phase_deg} "*zero crossings*"
 fails "missing column" {wave::column [wave::read [file join $scratch ready.dat]] kick} "wave: no column kick"
+
+# detector ramp
+set path [detector_trace [file join $scratch detector.dat]]
+check "trip ratio of a ramp tripping at 0.86" {detector_figure $path trip_ratio} 0.86 0.003
+check "final amplitude where det - dref reaches vref" {detector_figure $path final_amp_v} 0.5 0.002
+check "trip amplitude" {detector_figure $path trip_amp_v} 0.43 0.002
+check "ramp from half the final amplitude" {detector_figure $path ramp_low} 0.5 0.01
+set path [detector_trace [file join $scratch detector_high.dat] ratio 0.93 gain 0.5]
+check "trip ratio of a ramp tripping at 0.93" {detector_figure $path trip_ratio} 0.93 0.003
+check "final amplitude with a steeper detector" {detector_figure $path final_amp_v} 0.4 0.002
+set t {0 1 2 3 4}
+set v {0.0 0.8 1.0 0.8 0.0}
+check "parabolic peak between samples" {detector::peak $t $v 0 4 1} 1.0 1e-9
+set v {0.0 -0.8 -1.0 -0.8 0.0}
+check "parabolic trough" {detector::peak $t $v 0 4 -1} 1.0 1e-9
+set path [detector_trace [file join $scratch detector_swap.dat] swap 1]
+fails "ready falling at the trip is refused" {detector_figure $path trip_ratio} "*ready is already high*"
+set path [detector_trace [file join $scratch detector_drop.dat] tdrop 20e-9]
+fails "ready that falls again on the ramp" {detector_figure $path trip_ratio} "*ready falls again*"
+set path [detector_trace [file join $scratch detector_never.dat] ratio 2.0]
+fails "ready never rising" {detector_figure $path trip_ratio} "*no rise crossing*"
+set path [detector_trace [file join $scratch detector_short.dat] a1 0.45]
+fails "det - dref short of vref" {detector_figure $path trip_ratio} "*never reaches vref*"
+set path [detector_trace [file join $scratch detector_over.dat] a0 0.55]
+fails "det - dref over vref from the start" {detector_figure $path trip_ratio} "*already over vref*"
+
+# detector post script on good, missing and garbled files
+set folder [file join $scratch detector_run]
+file mkdir $folder
+file copy -force [file join $scratch detector.dat] [file join $folder detector.dat]
+lassign [detector_script $folder] status output
+check "post script exits 0 on a good ramp" {set status} 0
+check "post script prints the trip ratio" {regexp -line {^trip_ratio = (\S+)$} $output -> value; set value} 0.86 0.003
+file delete [file join $folder detector.dat]
+lassign [detector_script $folder] status output
+check "post script fails on a missing file" {set status} 1
+check "missing file is named" {string match "*no waveform file*" $output} 1
+file copy -force [file join $here cases garbled.dat] [file join $folder detector.dat]
+lassign [detector_script $folder] status output
+check "post script fails on a garbled file" {set status} 1
+check "garbled number is named" {string match "*is not a number*" $output} 1
+fails "detector file without its ramp column" {detector::figures [wave::read [file join $scratch ready.dat]] 1.2} "wave: no column d"
 
 puts "meas: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,158 @@
+# detector bench figures from the fine ramp that the deck wrote
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval detector {}
+
+# peak of a sampled tone, refined by a parabola through the largest sample
+# and its neighbours
+proc detector::peak {t v first last sign} {
+    set best $first
+    for {set i $first} {$i <= $last} {incr i} {
+        if {$sign * [lindex $v $i] > $sign * [lindex $v $best]} {
+            set best $i
+        }
+    }
+    if {$best == $first || $best == $last} {
+        return [expr {$sign * [lindex $v $best]}]
+    }
+    set t0 [lindex $t [expr {$best - 1}]]
+    set t1 [lindex $t $best]
+    set t2 [lindex $t [expr {$best + 1}]]
+    set y0 [expr {$sign * [lindex $v [expr {$best - 1}]]}]
+    set y1 [expr {$sign * [lindex $v $best]}]
+    set y2 [expr {$sign * [lindex $v [expr {$best + 1}]]}]
+    set slope01 [expr {($y1 - $y0) / ($t1 - $t0)}]
+    set slope12 [expr {($y2 - $y1) / ($t2 - $t1)}]
+    set curve [expr {($slope12 - $slope01) / ($t2 - $t0)}]
+    if {$curve >= 0} {
+        return $y1
+    }
+    set top [expr {($t0 + $t1) / 2.0 - $slope01 / (2.0 * $curve)}]
+    return [expr {$y1 + $slope01 * ($top - $t1) + $curve * ($top - $t0) * ($top - $t1)}]
+}
+
+# one row per period of the tone inside the ramp: centre time, amplitude
+# (half the peak-to-peak of d) and the mean of det - vref
+proc detector::cycles {data} {
+    set t [wave::time $data]
+    set d [wave::column $data d]
+    set det [wave::column $data det]
+    set vref [wave::column $data vref]
+    set ramp [wave::column $data ramp]
+
+    set inside {}
+    foreach ti $t flag $ramp {
+        if {$flag > 0.5} {lappend inside $ti}
+    }
+    if {[llength $inside] < 2} {
+        error "detector: the file marks no ramp"
+    }
+    set from [lindex $inside 0]
+    set to [lindex $inside end]
+
+    set edges [wave::crossings $t $d 0.0 rise $from $to]
+    if {[llength $edges] < 3} {
+        error "detector: fewer than three periods of the tone in the ramp"
+    }
+    set rows {}
+    set index 0
+    set count [llength $t]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        while {$index < $count && [lindex $t $index] < $start} {incr index}
+        set first $index
+        while {$index < $count && [lindex $t $index] <= $stop} {incr index}
+        set last [expr {$index - 1}]
+        if {$last - $first < 4} {
+            error "detector: a period at [format %.4g $start] s holds too few samples"
+        }
+        set high [detector::peak $t $d $first $last 1]
+        set low [expr {-[detector::peak $t $d $first $last -1]}]
+        set area 0.0
+        for {set i $first} {$i < $last} {incr i} {
+            set j [expr {$i + 1}]
+            set step [expr {[lindex $t $j] - [lindex $t $i]}]
+            set excess0 [expr {[lindex $det $i] - [lindex $vref $i]}]
+            set excess1 [expr {[lindex $det $j] - [lindex $vref $j]}]
+            set area [expr {$area + $step * ($excess0 + $excess1) / 2.0}]
+        }
+        set span [expr {[lindex $t $last] - [lindex $t $first]}]
+        lappend rows [list [expr {($start + $stop) / 2.0}] [expr {($high - $low) / 2.0}] [expr {$area / $span}]]
+    }
+    return [list $from $to $rows]
+}
+
+# figures of the fine ramp: final amplitude where det - dref first reaches
+# vref, trip amplitude where ready rises, and their quotient
+proc detector::figures {data vdd} {
+    lassign [detector::cycles $data] from to rows
+    set t [wave::time $data]
+    set ready [wave::column $data ready]
+    set det [wave::column $data det]
+    set trip [wave::column $data trip]
+    set half [expr {$vdd / 2.0}]
+
+    set final {}
+    set previous {}
+    foreach row $rows {
+        lassign $row centre amplitude excess
+        if {$previous eq {}} {
+            if {$excess >= 0} {
+                error "detector: det - dref is already over vref at the start of the ramp"
+            }
+        } elseif {$excess >= 0} {
+            lassign $previous centre0 amplitude0 excess0
+            set share [expr {-$excess0 / ($excess - $excess0)}]
+            set final [expr {$amplitude0 + $share * ($amplitude - $amplitude0)}]
+            break
+        }
+        set previous $row
+    }
+    if {$final eq {}} {
+        error "detector: det - dref never reaches vref in the ramp"
+    }
+
+    if {[wave::at $t $ready $from] >= $half} {
+        error "detector: ready is already high at the start of the ramp"
+    }
+    set tready [wave::first_crossing $t $ready $half rise $from $to]
+    set falls [wave::crossings $t $ready $half fall $tready $to]
+    if {[llength $falls]} {
+        error "detector: ready falls again at [lindex $falls 0] on the rising ramp"
+    }
+    set centres {}
+    set amplitudes {}
+    foreach row $rows {
+        lappend centres [lindex $row 0]
+        lappend amplitudes [lindex $row 1]
+    }
+    if {$tready < [lindex $centres 0] || $tready > [lindex $centres end]} {
+        error "detector: ready rises at $tready, outside the measured periods"
+    }
+    set tripped [wave::at $centres $amplitudes $tready]
+
+    return [dict create \
+        trip_ratio [expr {$tripped / $final}] \
+        final_amp_v $final \
+        trip_amp_v $tripped \
+        ramp_low [expr {[lindex $amplitudes 0] / $final}] \
+        ramp_high [expr {[lindex $amplitudes end] / $final}] \
+        det_trip_mv [expr {1e3 * [wave::at $t $det $tready]}] \
+        trip_mv [expr {1e3 * [wave::at $t $trip $tready]}]]
+}
+
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "detector: SIGNOFF_DIR and SIGNOFF_VDD must be set"
+        exit 1
+    }
+    if {[catch {
+        set data [wave::read [file join $env(SIGNOFF_DIR) detector.dat]]
+        set figures [detector::figures $data $env(SIGNOFF_VDD)]
+    } message]} {
+        puts stderr "detector: $message"
+        exit 1
+    }
+    foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv} {
+        puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+}

@@ -104,6 +104,7 @@ The phase-noise row is a Leeson estimate from .noise of one core transistor and 
 | mode | AC of the powered-down macro, in-phase drive at the four ports | mode1_ghz, spread_deg | mode_phase |
 | coil | AC of the coil model in each mode pattern | l1_ph, q1, l3_ph, q3, l4_ph, q4 | coil_l1 to coil_q4 |
 | pn | .noise of a core transistor and the tank Q | pn_1mhz_dbchz (estimate) | phase_noise (stretch) |
+| detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, then a slow ramp through it | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv | trip_ratio |
 | seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
 | core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma | core_start |
 
@@ -145,7 +146,7 @@ The tools needed are ngspice 45, Yosys with read_slang, Tcl 8.6, GNU make, the I
 | rtl/, syn/ | the sequencer and its Yosys script, which writes build/tutqo_seq.spice |
 | layout/ | the Magic script of the drawn core, the npn13G2 PCell script and the finger merge of its extraction |
 | benches/ | ngspice testbenches, the shared stimulus, the next-stage load and the mode-change benches |
-| meas/ | waveform measurements in Tcl, run after the wake, lock, tune and mode-change benches |
+| meas/ | waveform measurements in Tcl, run after the wake, lock, tune, detector and mode-change benches |
 | tests/ | tests of the measurements and the finger merge, their cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | runs/ | the configurations of the records too long for CI, with the text of each record |
