@@ -60,15 +60,14 @@ meas tran tcross when above=0 rise=1 from=$&tknee
 let locate = amp0 + (amp1 - amp0)*(tcross - tknee)/(tend - tknee)
 echo "locate_amp_v = $&locate"
 
-* fine ramp, from half the located amplitude to 0.75 of it in 3 ns once
-* charge has fallen, then to 1.1 of it in 60 ns
-* det then rises about 1.5 mv/ns; det droops 0.21 v/ns between peaks on the
-* 100 ua sink, so it holds about 0.48 pf, and the ramp takes 0.7 ua more
-* from the followers, which lowers det by under 0.3 mv at 125 c
-* the comparator answers about 3 ns late near its threshold, which is a few
-* mv of det at this rate and is part of the trip ratio
-* the coarse ramp runs at about 30 mv/ns and lags by about 5 mv, which the
-* fine span covers
+* fine ramp, half the located amplitude to 0.75 of it in 3 ns once charge
+* has fallen, then to 1.1 of it in 60 ns
+* det then rises about 1.5 mv/ns; it droops 0.21 v/ns between peaks on the
+* 100 ua sink (about 0.48 pf), so the ramp takes 0.7 ua more from the
+* followers and det lags by under 0.3 mv
+* the comparator, slow near its threshold, adds about 10 mv of det at this
+* rate to its 5 mv of hysteresis, and the trip ratio includes both
+* the coarse ramp reads about 6% high, which the fine span covers
 let low = 0.5*locate
 let knee = 0.75*locate
 let high = 1.1*locate
@@ -95,11 +94,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata detector.dat d det vref trip ready ramp
-meas tran vref_avg avg vref from=$bend to=$stop
-meas tran trip_avg avg trip from=$bend to=$stop
-let vref_mv = vref_avg*1e3
-let trip_mv = trip_avg*1e3
-echo "vref_mv = $&vref_mv"
-echo "trip_mv = $&trip_mv"
 .endc
 .end

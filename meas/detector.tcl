@@ -103,6 +103,7 @@ proc detector::figures {data vdd} {
             lassign $previous centre0 amplitude0 excess0
             set share [expr {-$excess0 / ($excess - $excess0)}]
             set final [expr {$amplitude0 + $share * ($amplitude - $amplitude0)}]
+            set tfinal [expr {$centre0 + $share * ($centre - $centre0)}]
             break
         }
         set previous $row
@@ -137,7 +138,8 @@ proc detector::figures {data vdd} {
         ramp_low [expr {[lindex $amplitudes 0] / $final}] \
         ramp_high [expr {[lindex $amplitudes end] / $final}] \
         det_trip_mv [expr {1e3 * [wave::at $t $det $tready]}] \
-        trip_mv [expr {1e3 * [wave::at $t $trip $tready]}]]
+        trip_mv [expr {1e3 * [wave::at $t $trip $tready]}] \
+        vref_mv [expr {1e3 * [wave::at $t [wave::column $data vref] $tfinal]}]]
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {
@@ -152,7 +154,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         puts stderr "detector: $message"
         exit 1
     }
-    foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv} {
+    foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv vref_mv} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
 }

@@ -236,6 +236,8 @@ check "trip ratio of a ramp tripping at 0.86" {detector_figure $path trip_ratio}
 check "final amplitude where det - dref reaches vref" {detector_figure $path final_amp_v} 0.5 0.002
 check "trip amplitude" {detector_figure $path trip_amp_v} 0.43 0.002
 check "ramp from half the final amplitude" {detector_figure $path ramp_low} 0.5 0.01
+check "vref where det - dref reaches it" {detector_figure $path vref_mv} 200.0 0.01
+check "det where ready rises" {detector_figure $path det_trip_mv} 172.0 3.5
 set path [detector_trace [file join $scratch detector_high.dat] ratio 0.93 gain 0.5]
 check "trip ratio of a ramp tripping at 0.93" {detector_figure $path trip_ratio} 0.93 0.003
 check "final amplitude with a steeper detector" {detector_figure $path final_amp_v} 0.4 0.002
@@ -270,7 +272,7 @@ file copy -force [file join $here cases garbled.dat] [file join $folder detector
 lassign [detector_script $folder] status output
 check "post script fails on a garbled file" {set status} 1
 check "garbled number is named" {string match "*is not a number*" $output} 1
-fails "detector file without its ramp column" {detector::figures [wave::read [file join $scratch ready.dat]] 1.2} "wave: no column d"
+fails "a wake file in place of the detector file" {detector::figures [wave::read [file join $scratch ready.dat]] 1.2} "wave: no column d"
 
 puts "meas: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
