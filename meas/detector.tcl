@@ -45,14 +45,14 @@ proc detector::cycles {data} {
         if {$flag > 0.5} {lappend inside $ti}
     }
     if {[llength $inside] < 2} {
-        error "detector: the file marks no ramp"
+        error "the file marks no ramp"
     }
     set from [lindex $inside 0]
     set to [lindex $inside end]
 
     set edges [wave::crossings $t $d 0.0 rise $from $to]
     if {[llength $edges] < 3} {
-        error "detector: fewer than three periods of the tone in the ramp"
+        error "fewer than three periods of the tone in the ramp"
     }
     set rows {}
     set index 0
@@ -63,7 +63,7 @@ proc detector::cycles {data} {
         while {$index < $count && [lindex $t $index] <= $stop} {incr index}
         set last [expr {$index - 1}]
         if {$last - $first < 4} {
-            error "detector: a period at [format %.4g $start] s holds too few samples"
+            error "a period at [format %.4g $start] s holds too few samples"
         }
         set high [detector::peak $t $d $first $last 1]
         set low [expr {-[detector::peak $t $d $first $last -1]}]
@@ -97,7 +97,7 @@ proc detector::figures {data vdd} {
         lassign $row centre amplitude excess
         if {$previous eq {}} {
             if {$excess >= 0} {
-                error "detector: det - dref is already over vref at the start of the ramp"
+                error "det - dref is already over vref at the start of the ramp"
             }
         } elseif {$excess >= 0} {
             lassign $previous centre0 amplitude0 excess0
@@ -109,16 +109,22 @@ proc detector::figures {data vdd} {
         set previous $row
     }
     if {$final eq {}} {
-        error "detector: det - dref never reaches vref in the ramp"
+        error "det - dref never reaches vref in the ramp"
     }
 
     if {[wave::at $t $ready $from] >= $half} {
-        error "detector: ready is already high at the start of the ramp"
+        error "ready is already high at the start of the ramp"
     }
-    set tready [wave::first_crossing $t $ready $half rise $from $to]
+    set rises [wave::crossings $t $ready $half rise $from $to]
+    if {![llength $rises]} {
+        set highest [wave::maximum [lrange $det [lsearch -sorted -real -bisect $t $from] end]]
+        error [format "ready never rises on the ramp, with det - dref up to %.1f mV against a trip tap of %.1f mV" \
+            [expr {1e3 * $highest}] [expr {1e3 * [wave::at $t $trip $to]}]]
+    }
+    set tready [lindex $rises 0]
     set falls [wave::crossings $t $ready $half fall $tready $to]
     if {[llength $falls]} {
-        error "detector: ready falls again at [lindex $falls 0] on the rising ramp"
+        error "ready falls again at [lindex $falls 0] on the rising ramp"
     }
     set centres {}
     set amplitudes {}
@@ -127,7 +133,7 @@ proc detector::figures {data vdd} {
         lappend amplitudes [lindex $row 1]
     }
     if {$tready < [lindex $centres 0] || $tready > [lindex $centres end]} {
-        error "detector: ready rises at $tready, outside the measured periods"
+        error "ready rises at $tready, outside the measured periods"
     }
     set tripped [wave::at $centres $amplitudes $tready]
 

@@ -251,7 +251,7 @@ fails "ready falling at the trip is refused" {detector_figure $path trip_ratio} 
 set path [detector_trace [file join $scratch detector_drop.dat] tdrop 20e-9]
 fails "ready that falls again on the ramp" {detector_figure $path trip_ratio} "*ready falls again*"
 set path [detector_trace [file join $scratch detector_never.dat] ratio 2.0]
-fails "ready never rising" {detector_figure $path trip_ratio} "*no rise crossing*"
+fails "ready never rising" {detector_figure $path trip_ratio} "ready never rises on the ramp, with det - dref up to 26?.? mV against a trip tap of 170.0 mV"
 set path [detector_trace [file join $scratch detector_short.dat] a1 0.45]
 fails "det - dref short of vref" {detector_figure $path trip_ratio} "*never reaches vref*"
 set path [detector_trace [file join $scratch detector_over.dat] a0 0.55]
