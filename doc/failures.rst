@@ -427,3 +427,61 @@ response found no crossing, since the maximum is touched and not crossed,
 and the coil-port fault could then catch nothing.
 
 Fix: the resonance is the sweep point of the largest response.
+
+Amplitude loop on a master diode
+--------------------------------
+
+Tried as the fix that "Start-up maximum against the simulator" asks for: a
+loop fast enough to catch the start-up envelope. The tail line became a
+mirror of a master diode (one fifth of a tail) fed by a PMOS line source,
+whose gate vc carried the integrator on 0.5 to 2 pF, so that the 4.5 pF of
+tail gates no longer set the slew. The replica servo held vc until the
+detector saw amplitude, and a limiter took up to 0.5 or 2 mA from the
+master diode above vhi. Every run below is a 20 ns wake-up on the
+extracted core with the other blocks as schematics, in band 0 at VTUNE 0.9
+or in band 3 at 0.2, made outside the sign-off.
+
+- vc starting at VSS: the tails ran at 11.7 mA for 3 ns at typical, the
+  cores reached 1.14 V differential and the loop needed 8 ns to recover.
+- Replica servo on vc: its maximum spread from 2.7 mA at slow, -40 C to
+  6.5 mA at fast, 125 C, because its output stage sits in triode at the
+  low vc of the slow corner and out of headroom at the high vc of the fast
+  one (sense offsets of +16 to -46 mV). The servo on the gate line holds
+  its maximum within 6%. An NMOS sense pair straight on the sense
+  resistors and three times the sense resistance left a 45% spread.
+- With that spread, a maximum that starts band 3 at slow overshoots to
+  0.83 V differential or more at typical or fast, where ngspice stopped in
+  a saturated core npn13G2 (VBC up to 0.63 V, VCE down to 0.32 V) at 4.6
+  to 7.5 ns.
+- A 2 mA limiter at vset limit-cycled with a 3 to 4 ns period at slow,
+  -40 C (det - dref between 127 and 277 mV). With 0.5 mA above vhi the loop
+  still rang for 6 to 8 ns after the hand-over, and the loop bench read
+  42% overshoot at typical.
+- The best variant (hand-over when charge falls, maximum at 20 times the
+  reference) settled within 2% of Vref by 19 ns at typical, slow and fast,
+  but band 3 at slow, -40 C no longer started during charge (READY near
+  19 ns, buf_en past the lock bench's window), and bias_start was 5.9 ns at
+  slow.
+
+The master diode is not built. The bias keeps its integrator on the gate
+line, and the start-up maximum stays at 4.4 mA.
+
+Reference riding on the detector ripple
+---------------------------------------
+
+Seen in the same runs: vset - dref moved by up to 30 mV with the
+amplitude, since the pairs on vset ride on the 38 GHz ripple of det. A
+1 pF capacitor from vset to dref held it within 2 mV.
+
+Comparator out of headroom at slow, 125 C
+-----------------------------------------
+
+Seen in the detector ramp bench at slow, 125 C: READY never rose while det
+- dref ramped to 257 mV against a trip tap of 177 mV. vtrip sits at 0.64 V
+there under a 1.08 V supply, and the 20 um input pair left its tail 40 mV
+of drain. On the ramp the comparator also tripped 10 to 30 mV late, which
+put the trip ratio near 0.93 with the tap at 10/12.
+
+Fix: an 80 um by 0.3 um input pair, deeper in weak inversion, and the tap
+at 9/12 of Vref. The ramp then trips at 0.860 to 0.885 of the final
+amplitude at slow and fast, -40 and 125 C, and typical.

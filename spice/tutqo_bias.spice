@@ -2,12 +2,14 @@
 
 .subckt tutqo_bias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4
 
-* enable
+* enable, sized for the switch gates across the block
 xenbp enb en vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
 * fast charge runs while charge is high and until the detector has seen
 * amplitude; the latch holds it off until the next enable
+* the latch and gate only hold levels, so they are near minimum size; fc
+* and fcb then taper by about three to drive the wide switches
 xsnp1 qx enb vdd vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xsnp2 q qb qx vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xsnn1 q enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
@@ -29,6 +31,7 @@ xfbn fcb fc vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52
 
 * ibias input and the nmos bias line
 * vbn is never switched: ibias holds it in power-down at no supply cost
+* 8u x 0.5u diode at 100u, the master of every nmos mirror in the macro
 xib ibias ibias vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
 xrbn ibias vbn vss rppd w=1u l=3u
 
@@ -42,16 +45,16 @@ xpdio vbp vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd
 
 * reference string, 100u through rppd units from dref
 * vset = dref + vref (12 units), vhi two units higher for the fast sink,
-* vtrip at 10/12 for a trip near 0.86 of the final amplitude by the
-* detector law; the low resistance lets the string recover within 0.5 ns
-* from the pairs' kicks
+* vtrip at 9/12, where the detector ramp trips at 0.86 to 0.89 of the
+* final amplitude once the comparator's own lag is counted; the low
+* resistance lets the string recover within 0.5 ns from the pairs' kicks
 xistr vhi vbp vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
 xrs14 vhi vs13 vss rppd w=5u l=3u
 xrs13 vs13 vset vss rppd w=5u l=3u
 xrs12 vset vs11 vss rppd w=5u l=3u
-xrs11 vs11 vtrip vss rppd w=5u l=3u
-xrs10 vtrip vs9 vss rppd w=5u l=3u
-xrs9 vs9 vs8 vss rppd w=5u l=3u
+xrs11 vs11 vs10 vss rppd w=5u l=3u
+xrs10 vs10 vtrip vss rppd w=5u l=3u
+xrs9 vtrip vs8 vss rppd w=5u l=3u
 xrs8 vs8 vs7 vss rppd w=5u l=3u
 xrs7 vs7 vs6 vss rppd w=5u l=3u
 xrs6 vs6 vs5 vss rppd w=5u l=3u
@@ -64,6 +67,8 @@ xrs1 vs1 dref vss rppd w=5u l=3u
 * amplitude error amplifier, an integrator on the tail gate line, 5u
 * a pmos pair on det and vset directly; its tail runs short of drain
 * voltage at the corners, which only lowers the loop gain
+* 1u-long mirrors match at 5u, and their poles still sit far above the
+* loop's crossover
 xet ets vbp vdd vdd sg13_lv_pmos w=1.92u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u l=0.3u
 xes etp enb ets vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 xea da det etp etp sg13_lv_pmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.3u
@@ -76,6 +81,8 @@ xiao vg ia vdd vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xdbo vg db vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=1u
 
 * amplitude seen: det over dref + vref/2
+* a 60u decision stage with minimum-length loads and 1u inverters; it
+* only has to switch, not to match
 xdt dts vbp vdd vdd sg13_lv_pmos w=23.04u ng=6 as=5.53p ad=4.378p ps=33.6u pd=25.32u l=0.3u
 xdts dtp enb dts vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 xda1 sd det dtp dtp sg13_lv_pmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=0.3u
@@ -90,6 +97,7 @@ xsjn seen sob vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fast sink, only above vhi, up to 50u
 * the integrator alone is slow to pull the start-up overshoot down
+* an 80u pair turns over within a few mv of vhi; its 4u mirrors carry 50u
 xft fts vbp vdd vdd sg13_lv_pmos w=19.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u l=0.3u
 xfs ftp enb fts vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 xfa fa det ftp ftp sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
@@ -186,19 +194,23 @@ xlb lim na vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xlim ia lim vdd vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
 * the integrator is held off the line while the fast charge drives it
+* minimum-length switches, since they only pull nodes to a rail
 xfci ia fcb vdd vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 xfcd db fc vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 
-* gate line held at vss in power-down
+* gate line held at vss in power-down, small since the line is idle then
 xvgoff vg enb vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
-* tails
+* tails, 480u each for the start-up maximum with 50 mv of drain at slow,
+* -40 c
 xt1 e1 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
 xt2 e2 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
 xt3 e3 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
 xt4 e4 vg vss vss sg13_lv_nmos w=480u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u l=0.13u
 
 * switched base-bias source, vdd when enabled and vss in power-down
+* the 32u pmos keeps the base drop under a few mv at the cores' base
+* current; the capacitor holds vbb through the cores' kicks
 xbbp vbb enb vdd vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
 xbbn vbb enb vss vss sg13_lv_nmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xcbb vbb vss cap_cmim w=18u l=18u

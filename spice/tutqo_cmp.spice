@@ -8,10 +8,12 @@ xbsw pb en pbs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xbp pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, 100u tail
-* 20u x 0.5u keeps the offset near 1 mv sigma, against a 170 mv trip level
+* at slow, 125 c vtrip sits near 0.6 v under a 1.08 v supply, and only a
+* pair this wide runs deep enough in weak inversion to leave its tail
+* 0.1 v of drain; its area gives about 1 mv sigma of offset
 xtail cs pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xin1 o1 det cs cs sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xin2 o2 vtrip cs cs sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xin1 o1 det cs cs sg13_lv_pmos w=80u l=0.3u ng=16 as=17.4p ad=15.9p ps=98u pd=88u
+xin2 o2 vtrip cs cs sg13_lv_pmos w=80u l=0.3u ng=16 as=17.4p ad=15.9p ps=98u pd=88u
 
 * diode loads with a cross-coupled pair for hysteresis
 * cross width at 1.2 of the diodes gives a few mv of hysteresis
