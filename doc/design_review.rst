@@ -249,11 +249,15 @@ cut's sign-off on the schematic.
        row mode_phase); wake and lock take their run length as a
        parameter.
      - CI time on a clean clone
-     - The CI run of this revision took 36 minutes on eight cores (252 CPU minutes), over the 30-minute aim. The tune bench takes about 20 minutes a run for its eight transients, and the lock bench 20 runs of 22 ns.
+     - The CI run of commit 2aa7fc6 took 29 minutes 40 seconds on eight cores, inside the 30-minute aim with little margin; the CI run of 502150c had taken 36 minutes. The tune bench takes about 20 minutes a run for its eight transients, and the lock bench 20 runs of 22 ns.
    * - DR20
      - A 10% supply step in RUN moved the frequency by 155 MHz at
        typical.
      - minor
      - Stated as supply pushing; no specification row.
      - the mode-change bench vdd_step, which prints pushing_mhz
-     - Not run on this revision (make modes).
+     - make modes ran (the Mode changes record). The vdd_step decks printed
+       -87 MHz of pushing at typical and +29 MHz at slow for the 120 mV step,
+       but both runs are void: the amplitude collapses from 0.64 to 0.13 V
+       within 2 ns of the step and READY falls at 20.6 ns, because the base
+       line follows VDD and the slow loop cannot restore the tail current.

@@ -30,28 +30,28 @@ The four cores' active devices and varactors are drawn, checked and extracted, a
 
 ## Results
 
-The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from the CI run of commit 502150c (36 minutes on eight cores). A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
+The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from the CI run of commit 2aa7fc6 (29 minutes 40 seconds on eight cores). A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
 
 <!-- results: begin -->
 Configuration tutqo (models), verdict OPEN.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| main_typical | at most 10 deg | 0.000909634 deg (at most 10) at typical | extracted core, schematic rest | pass |
-| main | at most 10 deg | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
-| tune_low | at most 18.8 GHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
-| tune_high | at least 19.45 GHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
-| tune_overlap | at least 0 MHz | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
-| lock_phase | at most 10 deg | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
-| lock_start | at least 0.8 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
-| lock_ready | at least 0.7 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286765328351917e-9 | extracted core, schematic rest | error |
-| wake_time | at most 20 ns | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
-| ready_early | at least 0.7 | 2 of 3 runs gave no value: at slow, the post of bench wake exited with 1: wake: wave: ready falls again at 2.5440505141832815e-8 before the end of the final ... | extracted core, schematic rest | error |
-| out_swing | at least 0.3 V | 2 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2167 V then 0.2359 V | extracted core, schematic rest | error |
-| vce_peak | at most 1.5 V | 2 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.3493675393415072e-8 before the end of t... | extracted core, schematic rest | error |
-| pd_current | at most 10 uA | 8.56542 uA (at most 10) at fast | extracted core, schematic rest | pass |
-| idd_active | at most 32 mA | 20.9816 mA (at most 32) at typical | extracted core, schematic rest | pass |
-| bias_start | at most 5 ns | 6.14234 ns (at most 5) at slow; 3 values from 3.1231 to 6.1423, 1 outside | extracted core, schematic rest | fail |
+| main_typical | at most 10 deg | 0.00078318 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| main | at most 10 deg | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| tune_low | at most 18.8 GHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
+| tune_high | at least 19.45 GHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
+| tune_overlap | at least 0 MHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
+| lock_phase | at most 10 deg | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9 | extracted core, schematic rest | error |
+| lock_start | at least 0.8 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9 | extracted core, schematic rest | error |
+| lock_ready | at least 0.7 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9 | extracted core, schematic rest | error |
+| wake_time | at most 20 ns | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| ready_early | at least 0.7 | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| out_swing | at least 0.3 V | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
+| vce_peak | at most 1.5 V | 2 of 3 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
+| pd_current | at most 10 uA | 8.58089 uA (at most 10) at fast | extracted core, schematic rest | pass |
+| idd_active | at most 32 mA | 20.9765 mA (at most 32) at typical | extracted core, schematic rest | pass |
+| bias_start | at most 5 ns | 6.16234 ns (at most 5) at slow; 3 values from 3.1231 to 6.1623, 1 outside | extracted core, schematic rest | fail |
 | loop_stability | at most 20 % | overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin... | extracted core, schematic rest | fail |
 | model_freq | at most 0.5 % | there is no [[bench]] named model yet | Verilog-A model and schematic | fail |
 | seq_bench | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
@@ -67,6 +67,7 @@ Configuration tutqo (models), verdict OPEN.
 | coil_l4 | at least 158.8 pH, at most 165.2 pH | 162.03 pH (at least 158.8, at most 165.2) at typical | coil model | pass |
 | coil_q4 | at least 6.45, at most 6.71 | 6.58076 (at least 6.45, at most 6.71) at typical | coil model | pass |
 | mode_phase | at most 10 deg | 6.38405e-06 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| trip_ratio | at least 0.8, at most 0.95 | 0.859837 (at least 0.8, at most 0.95) at fast temp=-40; 4 values from 0.85984 to 0.88475 | detector, comparator and bias | pass |
 | faults: seq_short_charge | | caught by spec:seq_bench: 13 (at most 0) at typical | | pass |
 | faults: coil_port_swapped | | caught by spec:mode_phase: 180.88 deg (at most 10) at typical | | pass |
 
