@@ -485,3 +485,16 @@ put the trip ratio near 0.93 with the tap at 10/12.
 Fix: an 80 um by 0.3 um input pair, deeper in weak inversion, and the tap
 at 9/12 of Vref. The ramp then trips at 0.860 to 0.885 of the final
 amplitude at slow and fast, -40 and 125 C, and typical.
+
+Amplitude collapse on a supply step
+-----------------------------------
+
+Seen in make modes (vdd_step, typical and slow, extracted core): when VDD
+steps from 1.2 to 1.08 V in RUN the amplitude falls from 0.64 to 0.13 V
+within 2 ns and READY falls at 20.6 ns. The base line follows VDD, so the
+emitters and the tail drains drop by 120 mV and the tail current falls,
+and the gate-line integrator takes many nanoseconds to restore it.
+
+Not fixed. A faster amplitude loop (see "Amplitude loop on a master
+diode") or a base line referred to the tails would answer it; the case
+stays as a listed miss in the Mode changes record.
