@@ -8,8 +8,9 @@ JOBS ?= 8
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all seq layout layout-plot wake sim test signoff results plot lock-sweep crossings modes clean
+.PHONY: all seq flow layout layout-plot wake sim test signoff results plot lock-sweep crossings modes clean
 
 all: seq layout
 
@@ -18,6 +19,11 @@ seq: build/tutqo_seq.spice
 build/tutqo_seq.spice: rtl/tutqo_seq.sv syn/tutqo_seq.tcl syn/sg13g2_cells.v
 	mkdir -p build
 	yosys -q -c syn/tutqo_seq.tcl
+
+# the sequencer through the kit's OpenROAD flow at the slow and fast corners;
+# the routed GDS and netlist land in build/flow/results/ihp-sg13g2/tutqo_seq/base
+flow:
+	env -u SIGNOFF_DIR PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/tutqo_seq.tcl
 
 # drawn core: the two-emitter npn13G2 from the kit's KLayout PCell, the rest in Magic
 layout: build/gds/tutqo_core.gds build/layout/tutqo_core.spice
@@ -56,6 +62,7 @@ sim: seq
 test: seq
 	tclsh tests/layout_test.tcl
 	tclsh tests/meas_test.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/flow_test.tcl
 
 signoff: seq
 	signoff run $(CONFIG)
