@@ -22,6 +22,11 @@ module tb_tutqo_seq;
     realtime last_edge = -1.0;
     realtime en_fall   = 0.0;
 
+    // charge and buf_en just after each clock edge of one wake-up, and the edge times
+    logic    charge_seen [1:edges];
+    logic    buf_seen    [1:edges];
+    realtime edge_time   [1:edges];
+
     tutqo_seq dut (
         .clk   (clk),
         .en    (en),
@@ -31,6 +36,34 @@ module tb_tutqo_seq;
     );
 
     always #(period / 2) clk = ~clk;
+
+    // behavioural model of the analog macro
+    // With use_model set, READY rises model_delay after charge falls with en high and
+    // drops when en falls; each edge of en voids a rise still pending.
+    logic    use_model   = 1'b0;
+    real     model_delay = 0.0;
+    int      en_edges    = 0;
+    int      pending;
+    realtime charge_fall = -1.0;
+    realtime ready_rise  = -1.0;
+
+    always @(en) en_edges++;
+
+    always @(negedge en)
+        if (use_model)
+            ready = 1'b0;
+
+    always @(negedge charge) begin
+        if (use_model && en === 1'b1) begin
+            charge_fall = $realtime;
+            pending     = en_edges;
+            #(model_delay);
+            if (use_model && en === 1'b1 && en_edges == pending) begin
+                ready      = 1'b1;
+                ready_rise = $realtime;
+            end
+        end
+    end
 
     function automatic void fail(input string message);
         failures++;
@@ -64,6 +97,22 @@ module tb_tutqo_seq;
             fail($sformatf("buf_en high while charge high at %0.3f ns", $realtime));
     end
 
+    // charge through synchronization and three cycles; returns the edge where it fell
+    function automatic int charge_checks(input string label, input int stop_edge);
+        int fall_edge = 0;
+        for (int n = 1; n <= stop_edge; n++) begin
+            if (n < charge_fall_first && charge_seen[n] !== 1'b1)
+                fail($sformatf("%s: charge not high at edge %0d", label, n));
+            else if (n >= charge_fall_last && charge_seen[n] !== 1'b0)
+                fail($sformatf("%s: charge not low at edge %0d", label, n));
+            else if (n > 1 && charge_seen[n - 1] === 1'b0 && charge_seen[n] !== 1'b0)
+                fail($sformatf("%s: charge rose again at edge %0d", label, n));
+            if (fall_edge == 0 && charge_seen[n] === 1'b0)
+                fall_edge = n;
+        end
+        return fall_edge;
+    endfunction
+
     // one wake-up
     // Times are in ns after the clock edge that precedes en. A negative ready_rise holds
     // ready high from OFF, and a time of never leaves that event out.
@@ -76,8 +125,6 @@ module tb_tutqo_seq;
         input real fall_phase,
         input int  off_edges
     );
-        logic   charge_seen [1:edges];
-        logic   buf_seen    [1:edges];
         int     ready_edge;
         int     fall_edge;
         int     buf_first;
@@ -117,18 +164,7 @@ module tb_tutqo_seq;
         #(fall_phase - settle) en = 1'b0;
         wait fork;
 
-        // charge through synchronization and three cycles
-        fall_edge = 0;
-        for (int n = 1; n <= stop_edge; n++) begin
-            if (n < charge_fall_first && charge_seen[n] !== 1'b1)
-                fail($sformatf("%s: charge not high at edge %0d", label, n));
-            else if (n >= charge_fall_last && charge_seen[n] !== 1'b0)
-                fail($sformatf("%s: charge not low at edge %0d", label, n));
-            else if (n > 1 && charge_seen[n - 1] === 1'b0 && charge_seen[n] !== 1'b0)
-                fail($sformatf("%s: charge rose again at edge %0d", label, n));
-            if (fall_edge == 0 && charge_seen[n] === 1'b0)
-                fall_edge = n;
-        end
+        fall_edge = charge_checks(label, stop_edge);
 
         // buf_en after charge and synchronized ready
         ready_final = (ready_again < never) ? ready_again : ready_rise;
@@ -162,9 +198,63 @@ module tb_tutqo_seq;
         ready = 1'b0;
     endtask
 
+    // one wake-up against the macro model: READY rises delay ns after charge falls, is
+    // taken at the first clock edge after it, and buf_en rises two edges later
+    task automatic wake_model(input real phase, input real delay, input real fall_phase);
+        int    ready_edge;
+        string label;
+
+        use_model   = 1'b1;
+        model_delay = delay;
+        charge_fall = -1.0;
+        ready_rise  = -1.0;
+        @(posedge clk);
+        $sformat(label, "en %0.2f ns after the edge at %0.1f ns, READY %0.2f ns after charge",
+                 phase, $realtime, delay);
+        fork
+            begin
+                #(phase) en = 1'b1;
+            end
+        join_none
+
+        for (int n = 1; n <= edges; n++) begin
+            @(posedge clk);
+            edge_time[n] = $realtime;
+            #(settle);
+            charge_seen[n] = charge;
+            buf_seen[n]    = buf_en;
+        end
+        #(fall_phase - settle) en = 1'b0;
+        wait fork;
+
+        void'(charge_checks(label, edges));
+        ready_edge = 0;
+        if (ready_rise < 0.0 || ready_rise - charge_fall < delay - 1.0e-6
+                || ready_rise - charge_fall > delay + 1.0e-6)
+            fail($sformatf("%s: READY did not rise %0.2f ns after charge fell", label, delay));
+        else
+            for (int n = edges; n >= 1; n--)
+                if (edge_time[n] > ready_rise)
+                    ready_edge = n;
+        if (ready_edge == 0 || ready_edge + 2 > edges)
+            fail($sformatf("%s: case too short to reach RUN", label));
+        else
+            for (int n = 1; n <= edges; n++) begin
+                if (n < ready_edge + 2 && buf_seen[n] !== 1'b0)
+                    fail($sformatf("%s: buf_en not low at edge %0d", label, n));
+                else if (n >= ready_edge + 2 && buf_seen[n] !== 1'b1)
+                    fail($sformatf("%s: buf_en not high at edge %0d", label, n));
+            end
+
+        repeat (3) @(posedge clk);
+        if (ready !== 1'b0)
+            fail($sformatf("%s: READY still high after en fell", label));
+        use_model = 1'b0;
+    endtask
+
     // watchdog
     initial begin
-        #(5000.0);
+        #(20000.0);
         $fatal(1, "testbench did not finish");
     end
 
@@ -193,6 +283,23 @@ module tb_tutqo_seq;
 
         // short OFF before this one
         wake(0.20, -1.0,  24.5,  never, edges, 0.8,  4);
+
+        // READY from the macro model, swept over its delay after charge falls
+        // In the wake bench of the CI sign-off run of 2aa7fc6, READY rises 9.54 ns (fast,
+        // -40 C) to 9.96 ns (slow) after en; the first rising clock edge comes 1.0 to 1.2 ns
+        // after en, and the fifth leads READY by 0.38 ns (fast, -40 C) to 0.95 ns (slow).
+        // The synthesized sequencer alone, on each run's en and clock, drops charge at that
+        // fifth edge, 0.28 ns (fast) to 0.68 ns (slow) after it, so READY follows charge by
+        // 0.10 ns (fast, -40 C) to 0.28 ns (slow). Released at the fourth edge, charge would
+        // lead READY by 2.95 ns at most (slow). The Crossings record lists no wake time.
+        // The sweep runs from 0.1 ns to 3.1 ns in steps of 0.1 ns, with en in either clock
+        // phase, and leaves out 2.0 ns, where READY would rise on a clock edge.
+        for (int step = 1; step <= 31; step++) begin
+            if (step != 20) begin
+                wake_model(0.50, 0.1 * step, 0.7);
+                wake_model(1.50, 0.1 * step, 0.7);
+            end
+        end
 
         $display("failures = %0d", failures);
         $finish;
