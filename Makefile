@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all seq layout layout-plot wake sim test signoff results plot lock-sweep crossings modes clean
+.PHONY: all seq layout layout-plot wake sim test signoff results plot datasheet lock-sweep crossings modes clean
 
 all: seq layout
 
@@ -56,6 +56,7 @@ sim: seq
 test: seq
 	tclsh tests/layout_test.tcl
 	tclsh tests/meas_test.tcl
+	python3 tests/datasheet_test.py
 
 signoff: seq
 	signoff run $(CONFIG)
@@ -69,6 +70,16 @@ plot:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
 		"wake at typical, extracted core, sign-off run of the whole configuration"
+
+# doc/datasheet.rst tables and plots from the last sign-off and the last lock
+# sweep; a plot whose run is not in build/ or doc/ is kept as committed
+datasheet: results
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	if [ -f doc/tuning_curves.csv ]; then python3 doc/plot_tuning.py doc/tuning_curves.csv doc/tuning_curves.png; \
+	else echo "no doc/tuning_curves.csv from make tuning-curves, so the datasheet has no tuning curves"; fi
+	if [ -d build/lock-sweep ]; then python3 doc/plot_lock_sweep.py build/lock-sweep doc/lock_sweep.rst doc/lock_sweep_phase.png; \
+	else echo "no build/lock-sweep from make lock-sweep, so doc/lock_sweep_phase.png is kept"; fi
+	python3 doc/datasheet.py doc/datasheet.rst build/signoff
 
 # records too long for CI, written into doc/ with their failures; the
 # target still fails when a row is missed

@@ -92,6 +92,8 @@ The drawn core (doc/tutqo_core.png, made by `make layout-plot` from the built GD
 
 The phase-noise row is a Leeson estimate from .noise of one core transistor and the tank Q of the powered-down macro, since ngspice has no periodic noise analysis.
 
+The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the corners, written by `make datasheet` from the same reports.
+
 ## Benches
 
 | Bench | Analysis | Figures | Rows |
