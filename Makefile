@@ -12,7 +12,7 @@ FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all seq flow model layout layout-plot wake sim test signoff results plot datasheet tuning-curves lock-sweep crossings modes clean
 
-all: seq layout
+all: seq model layout
 
 seq: build/tutqo_seq.spice
 
@@ -24,6 +24,13 @@ build/tutqo_seq.spice: rtl/tutqo_seq.sv syn/tutqo_seq.tcl syn/sg13g2_cells.v
 # the routed GDS and netlist land in build/flow/results/ihp-sg13g2/tutqo_seq/base
 flow:
 	env -u SIGNOFF_DIR PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/tutqo_seq.tcl
+
+# verilog-a model for ngspice
+model: build/model/tutqo.osdi
+
+build/model/tutqo.osdi: model/tutqo.va
+	mkdir -p build/model
+	openvaf model/tutqo.va -o $@
 
 # drawn core: the two-emitter npn13G2 from the kit's KLayout PCell, the rest in Magic
 layout: build/gds/tutqo_core.gds build/layout/tutqo_core.spice
@@ -62,8 +69,10 @@ sim: seq
 test: seq
 	tclsh tests/layout_test.tcl
 	tclsh tests/meas_test.tcl
+	tclsh tests/model_test.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/flow_test.tcl
 	python3 tests/datasheet_test.py
+	python3 tests/tuning_curves_test.py
 
 signoff: seq
 	signoff run $(CONFIG)
@@ -77,6 +86,12 @@ plot:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plot_wake.py build/signoff/tutqo/spec/wake/typical/wake.dat doc/wake_typical.png \
 		"wake at typical, extracted core, sign-off run of the whole configuration"
+
+# doc/tuning_curves.csv from the model's curves bench at the three corners;
+# the curves are written even when a row on them is missed
+tuning-curves: seq model layout
+	signoff sim $(CONFIG) curves --corner typical,slow,fast -j 3 --out build/tuning-curves; status=$$?; \
+	python3 doc/tuning_curves.py build/tuning-curves doc/tuning_curves.csv && exit $$status
 
 # doc/datasheet.rst tables and plots from the last sign-off and the last lock
 # sweep; a plot whose run is not in build/ or doc/ is kept as committed

@@ -498,3 +498,52 @@ and the gate-line integrator takes many nanoseconds to restore it.
 Not fixed. A faster amplitude loop (see "Amplitude loop on a master
 diode") or a base line referred to the tails would answer it; the case
 stays as a listed miss in the Mode changes record.
+
+Frequency read low by the integration method
+--------------------------------------------
+
+Seen while the model bench was built (band 1, typical, extracted core): the
+start-up transient at the project's gear method with a 3 ps step limit read
+18.865 GHz at VTUNE 0.2 V, where a 0.5 ps limit, or a reltol of 1e-5,
+read 18.951 GHz. Gear's numerical damping also slowed the start-up by
+0.7 ns.
+
+Cause: at 19 GHz a 3 ps step is a fifth of a radian, and the gear
+method's phase error at that step is about 0.45% of the frequency.
+
+Fix: the model bench runs its transistor transients with the trapezoidal
+method at a 1 ps limit, which reads within 0.01% of gear at 0.5 ps in
+half the time. The tune bench keeps gear at 3 ps, so its frequencies read
+about 0.45% low. A trial of the trapezoidal method for every bench stopped
+the typical wake with "timestep too small" at 7.3 ns, so the other benches
+keep gear.
+
+Start-up kick rang down at slow
+-------------------------------
+
+Seen in the model bench's first start-up run at slow, -40 C: the kick at
+0.1 ns, before the tails conducted, rang down to nothing, and with charge
+falling at 3 ns the tails never reached the start-up maximum, so band 1
+never started within 14 ns.
+
+Cause: at slow the bias takes about 6 ns to bring the tails up, and with
+charge gone at 3 ns the gate-line integrator alone raised them at its own
+slow rate.
+
+Fix: the bench drops charge at 8 ns, where the sequencer's fourth clock
+edge drops it, and kicks at 3 ns. The macro itself was not changed.
+
+READY threshold above the reference on a fast ramp
+--------------------------------------------------
+
+Seen in the model bench's first runs: on the detector's wide tone ramp
+(0.35 V a side in 10 ns) READY rose at a larger amplitude than the one
+where det reached its reference, so the model's READY threshold sat above
+its regulated amplitude and the model never raised READY.
+
+Cause: on that ramp the comparator's delay is worth more amplitude than
+the quarter of Vref between the trip tap and the reference.
+
+Fix: the model takes its READY threshold from where det crosses the trip
+tap on the same ramp, a static level, rather than from the comparator's
+output.

@@ -1,6 +1,4 @@
-# After the flow's final report, on the extracted parasitics: the worst slack
-# of each path group at each corner, late paths (setup, recovery, output) and
-# early paths (hold, removal), laid out as the flow's own report
+# worst slack of each path group at each corner, late and early
 set filename [file join $::env(REPORTS_DIR) 6_corners.rpt]
 set handle [open $filename w]
 close $handle

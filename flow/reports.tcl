@@ -1,8 +1,3 @@
-# Figures from the OpenROAD flow's reports: the worst slack at each corner and
-# the violations left by detailed routing. Every proc fails with a message
-# naming the file when a report, a section or a line is missing or garbled, so
-# that a figure is never read as zero.
-
 namespace eval flowrpt {
     variable number {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
 }

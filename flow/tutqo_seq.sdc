@@ -1,4 +1,3 @@
-# TUTQO sequencer constraints for its OpenROAD flow
 current_design tutqo_seq
 
 set clk_period 2.0

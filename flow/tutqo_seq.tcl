@@ -1,8 +1,3 @@
-# The sequencer through the kit's stock OpenROAD flow (ORFS, sg13g2_stdcell),
-# repaired and timed at the slow and fast Liberty corners with a 5% derate.
-# Prints the worst setup or hold slack at each corner and the violations left
-# by detailed routing, all read from the flow's own reports; exits non-zero
-# and says why when the flow fails or a report cannot be read.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow reports.tcl]
 

@@ -110,6 +110,9 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 | detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, then a slow ramp through it | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv | trip_ratio |
 | seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
 | core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma | core_start |
+| model | command: AC of one collector node (C-V) and of the powered-down tank per band, the detector on a tone ramp, three band-1 start-up transients (VTUNE 0.2, 0.55, 0.9 V), then the Verilog-A model from power-down | model_ghz_*, transistor_ghz_*, freq_err_pct, amplitude_v, growth_per_ns, wake_model_ns, wake_transistor_ns | model_freq |
+| curves | command: the same C-V, tank and detector runs, then the model's DC sweep of VTUNE in each band | fmin_ghz, fmax_ghz, overlap_mhz, kvco_max_mhz_per_v, amplitude_v | model_low, model_high, model_overlap |
+| flow | command: the sequencer through the kit's OpenROAD flow at the slow and fast Liberty corners, 5% derate, 500 MHz | slack_slow_ns, slack_fast_ns, route_violations | flow_slack_slow, flow_slack_fast, flow_route |
 
 Runs too long for CI are make targets whose records, failures included, are committed in doc/: `make lock-sweep` (50 seeds at each temperature end, doc/lock_sweep.rst), `make crossings` (each block's short benches at the crossed corners, doc/crossings.rst) and `make modes` (mode changes and bad inputs, doc/modes.rst). A record that is not in doc/ has not been run on this revision.
 
@@ -128,18 +131,21 @@ Runs too long for CI are make targets whose records, failures included, are comm
 
 ## Operation
 
-EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. Fast charge drives the tail gate line to the start-up maximum, which a replica of one core half sets at about 6.1 mA a tail at every corner, and it ends as soon as the detector first sees half of Vref or when charge falls. An integrating amplitude loop then holds the detector output one Vref (about 0.2 V) above its matched reference, and the comparator trips at ten twelfths of Vref. Once READY is synchronized, the sequencer enables the buffer.
+EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. Fast charge drives the tail gate line to the start-up maximum, which a replica of one core half sets at about 6.1 mA a tail at every corner, and it ends as soon as the detector first sees half of Vref or when charge falls. An integrating amplitude loop then holds the detector output one Vref (about 0.2 V) above its matched reference, and the comparator trips at nine twelfths of Vref. Once READY is synchronized, the sequencer enables the buffer.
 
 ## Use
 
 The tools needed are ngspice 45, Yosys with read_slang, Tcl 8.6, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
-    make all                               # sequencer netlist, drawn core and its extraction
+    make all                               # sequencer netlist, Verilog-A model, drawn core and its extraction
     make wake                              # the whole macro wakes from power-down at the typical corner
     make sim BENCH=lock CORNER=slow        # any bench at any corner
     make test                              # the project's own tests
+    make flow                              # the routed sequencer, in build/flow
+    make tuning-curves                     # the model's tuning curves at three corners, doc/tuning_curves.csv
+    make datasheet                         # README results, datasheet tables and plots from the last runs
 
-`make signoff` runs the sign-off of the macro, `make results` rewrites the tables above from the last sign-off, and `.ci/run` does what CI does on a clean clone. The tools needed are also Magic, Netgen, KLayout with the kit's PCells, and Icarus Verilog.
+`make signoff` runs the sign-off of the macro, `make results` rewrites the tables above from the last sign-off, and `.ci/run` does what CI does on a clean clone. The tools needed are also Magic, Netgen, KLayout with the kit's PCells, Icarus Verilog, OpenVAF, OpenROAD with its flow scripts under `FLOW_HOME`, and Python 3 with matplotlib for the plots.
 
 ## Layout of the repository
 
@@ -148,8 +154,10 @@ The tools needed are ngspice 45, Yosys with read_slang, Tcl 8.6, GNU make, the I
 | spice/ | one SPICE subcircuit a block, and the top level tutqo.spice |
 | rtl/, syn/ | the sequencer and its Yosys script, which writes build/tutqo_seq.spice |
 | layout/ | the Magic script of the drawn core, the npn13G2 PCell script and the finger merge of its extraction |
-| benches/ | ngspice testbenches, the shared stimulus, the next-stage load and the mode-change benches |
-| meas/ | waveform measurements in Tcl, run after the wake, lock, tune, detector and mode-change benches |
+| benches/ | ngspice testbenches, the shared stimulus, the next-stage load, the mode-change benches and the model bench with its decks |
+| meas/ | waveform measurements in Tcl, run after the wake, lock, tune, detector and mode-change benches, and the model's parameter extraction |
+| model/ | the Verilog-A model of the macro, compiled by OpenVAF into build/model |
+| flow/ | the sequencer's OpenROAD flow script, its constraints and the reading of its reports |
 | tests/ | tests of the measurements and the finger merge, their cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | runs/ | the configurations of the records too long for CI, with the text of each record |
