@@ -261,3 +261,21 @@ cut's sign-off on the schematic.
        but both runs are void: the amplitude collapses from 0.64 to 0.13 V
        within 2 ns of the step and READY falls at 20.6 ns, because the base
        line follows VDD and the slow loop cannot restore the tail current.
+   * - DR21
+     - The tune bench reads its frequencies at the end of an 18 ns run that
+       starts with EN high in the operating point: the core amplitude there
+       is 1.35 V differential at fast, 125 C and 0.30 V at typical, -40 C,
+       against 0.6 to 0.7 V once the loop regulates, and band 1 at
+       VTUNE 0.2 V reads 19.24 GHz at fast where a start-up from power-down
+       reads 19.66 GHz.
+     - major
+     - Not fixed in the tune bench, whose settling test would refuse a run
+       that starts from power-down while the loop is this slow. The model's
+       curves bench gives the tuning range at the amplitude where the
+       detector reaches its reference (rows model_low, model_high and
+       model_overlap), and the model bench holds the model to the
+       transistors within 0.5%.
+     - rows model_freq, model_low, model_high, model_overlap
+     - The model bench and make tuning-curves ran before the CI run named in
+       the README; see "Tune bench away from the regulated amplitude" in
+       the design failures.

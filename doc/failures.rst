@@ -547,3 +547,26 @@ the quarter of Vref between the trip tap and the reference.
 Fix: the model takes its READY threshold from where det crosses the trip
 tap on the same ramp, a static level, rather than from the comparator's
 output.
+
+Tune bench away from the regulated amplitude
+--------------------------------------------
+
+Seen while the model bench was compared with the tune bench at fast,
+125 C: in band 1 at VTUNE 0.2 V the tune bench read 19.24 GHz where the
+model bench's start-up from power-down read 19.66 GHz. The core amplitude
+at the end of the tune run was 1.35 V differential at fast and 0.30 V at
+typical, -40 C, against 0.6 to 0.7 V in the wake and model benches.
+
+Cause: the tune bench starts with EN high in the operating point and drops
+charge at 3 ns, so the gate-line integrator begins far from its regulated
+level and, at its slow rate, is still far from it at 18 ns. The varactors
+average over the larger or smaller swing, which moves the frequency by
+about 2%. The settling test of the tune measurement passes because the
+amplitude moves by under 3% a nanosecond.
+
+Not fixed. Started from power-down with charge held as the sequencer holds
+it, the run is still settling at 18 ns (see "Amplitude loop limit cycles"
+and the loop_stability row), so the bench's settling test would refuse it.
+The model's tuning curves (make tuning-curves) are taken at the amplitude
+where the detector reaches its reference, and they put the band overlap at
+fast, 125 C at -17 MHz, where the tune bench reads +86 MHz.
