@@ -541,6 +541,53 @@ has not been run. The tune rows above give the band ends on the transistors.
 
 .. tuning: end
 
+Verilog-A model
+---------------
+
+model/tutqo.va describes the analog macro for system simulation. It is
+continuous in time, with no events, and OpenVAF compiles it for ngspice
+(``make model``). Its pins are those of the analog part (VDD, VSS, EN,
+charge, VTUNE, BAND[1:0], READY) with two monitors, freq (the oscillation
+frequency in GHz, as a voltage) and amp (the differential core amplitude).
+
+The frequency is that of the mode-1 tank, the port inductance against each
+band's fixed capacitance and half of one collector node's varactor
+capacitance. The varactor is taken at its first harmonic over the core's
+swing, from a C-V law of the oxide in series with an inversion layer whose
+charge follows a soft threshold. The amplitude grows logistically at the
+start-up growth rate to the regulated amplitude while EN is high, and READY
+is asserted once the amplitude passes the READY threshold with charge low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Taken from
+   * - inductance, band_capacitance_0 to _3
+     - AC of the powered-down macro in each band at VTUNE 0.2 and 0.9 V,
+       with the varactor's capacitance at each removed
+   * - varactor_cmin, varactor_cox, varactor_threshold, varactor_body,
+       varactor_slope, varactor_knee
+     - a least-squares fit to the AC capacitance of one collector node of
+       the drawn core, npn off, at 19 GHz, over 0.5 to 1.9 V of gate and
+       VTUNE 0.2, 0.55 and 0.9 V
+   * - growth_rate, start_amplitude, regulated_amplitude, collector_drop
+     - the band-1 start-up transient from power-down at VTUNE 0.55 V
+   * - ready_amplitude
+     - the regulated amplitude times the ratio of the tone amplitudes at
+       which the detector output reaches the trip tap and the reference, on
+       the detector's tone ramp
+
+The model bench extracts these at each corner and runs the model and the
+transistors in band 1 at VTUNE 0.2, 0.55 and 0.9 V from power-down. Its
+transistor runs use the trapezoidal method at a 1 ps step, which reads the
+frequency within 0.01% of a 0.5 ps gear step. The worst difference is the
+model_freq row above. The curves bench uses the same extraction with the
+amplitude at which the detector reaches its reference, and gives the
+tuning curves under Tuning. The tune bench's transistor figures and the model's
+curves differ by up to about 2% at fast, because the tune bench reads its
+frequencies away from the regulated amplitude (design review DR21).
+
 Wake-up sequence
 ----------------
 
