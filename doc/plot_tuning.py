@@ -70,7 +70,7 @@ def main():
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
 
     figure, (frequency_axes, gain_axes) = plt.subplots(
-        2, 1, figsize=(8, 5), dpi=90, sharex=True, gridspec_kw={"height_ratios": [3, 2]}
+        2, 1, figsize=(8, 5), dpi=80, sharex=True, gridspec_kw={"height_ratios": [3, 2]}
     )
     frequency_axes.axhspan(low, high, color="0.9", label=f"specified range {low} to {high} GHz")
     for (corner, band), curve in sorted(curves.items()):

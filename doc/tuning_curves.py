@@ -50,9 +50,8 @@ def main():
                 raise SystemExit(f"tuning_curves: {path} holds no points")
     with open(output, "w", newline="") as handle:
         handle.write(f"# written by doc/tuning_curves.py from make tuning-curves at {commit()}\n")
-        handle.write("# Verilog-A model, its parameters from block simulations of the schematic blocks\n")
-        handle.write("# and the extracted core at each corner, at the amplitude where the detector\n")
-        handle.write("# reaches its reference\n")
+        handle.write("# Verilog-A model fed by the schematic blocks and the extracted core at each corner,"
+                     " at the amplitude where the detector reaches its reference\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner"] + HEADER)
         writer.writerows(rows)
