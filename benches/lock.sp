@@ -33,7 +33,9 @@ save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready) v(ki
 + @q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
 + @q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
 + @q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
-* trapezoidal, as in the tune bench
+* trapezoidal here, which runs faster than gear and reads frequency closer
+* to a fine step; the wake keeps gear, because the trapezoidal method
+* stopped the typical wake with "timestep too small"
 option method=trap
 tran 1p $&tstop 0 1.5p
 let d1 = v(c1p)-v(c1n)

@@ -35,7 +35,7 @@ gk4 c4n c4p kick 0 2m
 
 .control
 save v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vg)
-* trapezoidal, as in the tune bench
+* trapezoidal, as in the lock bench
 option method=trap
 tran 1p 36n 0 2p
 let dd = v(xdut.xanalog.det)-v(xdut.xanalog.dref)

@@ -79,11 +79,6 @@ foreach code 0 1 2 3
 end
 alterparam on = 1
 
-* trapezoidal here, which runs about a quarter faster than gear and reads
-* frequency closer to a fine step; the wake keeps gear, because the
-* trapezoidal method stopped the typical wake with "timestep too small"
-option method=trap
-
 * the last 3.2 ns of every run go to tune_<code><end>.dat
 * the amplitude loop rings for about 18 ns after the kick at the fast corner,
 * so the run ends there

@@ -513,10 +513,13 @@ method's phase error at that step is about 0.45% of the frequency.
 
 Fix: the model bench runs its transistor transients with the trapezoidal
 method at a 1 ps limit, which reads within 0.01% of gear at 0.5 ps in
-half the time. The tune bench keeps gear at 3 ps, so its frequencies read
-about 0.45% low. A trial of the trapezoidal method for every bench stopped
-the typical wake with "timestep too small" at 7.3 ns, so the other benches
-keep gear.
+half the time. A trial of the trapezoidal method for every bench stopped
+the typical wake with "timestep too small" at 7.3 ns, so the wake keeps
+gear. The lock and loop benches set the trapezoidal method in their own
+decks, which ran them about a sixth and a quarter faster with figures
+within a few percent of gear's. The tune bench keeps gear at 3 ps, so its
+frequencies read about 0.45% low; set ahead of its runs, the option did
+not survive the reset before each run.
 
 Start-up kick rang down at slow
 -------------------------------
