@@ -186,7 +186,7 @@ sequencer" is the OpenROAD flow.
 
 .. characteristics: begin, written by doc/datasheet.py
 
-.. list-table:: Configuration tutqo, sign-off run of 2aa7fc6, verdict OPEN
+.. list-table:: Configuration tutqo, sign-off run of 572e5d3, verdict OPEN
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -345,13 +345,13 @@ sequencer" is the OpenROAD flow.
      - missed
    * - model_freq
      - model frequency against the transistors, worst of three tuning points
-     - not reported
-     - not reported
-     - not reported
+     - 0.01746 (typical, 27 C)
+     - 0.01746 (typical, 27 C)
+     - 0.219 (fast, 125 C)
      - %
      - at most 0.5
      - Verilog-A model and schematic
-     - missed
+     - met
    * - seq_bench
      - self-checking bench failures, Icarus
      - 0 (typical, 27 C)
@@ -372,31 +372,31 @@ sequencer" is the OpenROAD flow.
      - met
    * - flow_slack_slow
      - worst setup or hold slack at the slow Liberty corner, 5% derate
-     - not reported
-     - not reported
-     - not reported
+     - 0.2814 (typical, 27 C)
+     - 0.2814 (typical, 27 C)
+     - 0.2814 (typical, 27 C)
      - ns
      - at least 0
      - routed sequencer
-     - missed
+     - met
    * - flow_slack_fast
      - worst setup or hold slack at the fast Liberty corner, 5% derate
-     - not reported
-     - not reported
-     - not reported
+     - 0.1184 (typical, 27 C)
+     - 0.1184 (typical, 27 C)
+     - 0.1184 (typical, 27 C)
      - ns
      - at least 0
      - routed sequencer
-     - missed
+     - met
    * - flow_route
      - violations after detailed routing
-     - not reported
-     - not reported
-     - not reported
+     - 0 (typical, 27 C)
+     - 0 (typical, 27 C)
+     - 0 (typical, 27 C)
      -
      - at most 0
      - routed sequencer
-     - missed
+     - met
    * - phase_noise
      - phase noise at 1 MHz, Leeson estimate from .noise and the tank Q
      - -113.5 (slow, -40 C)
@@ -478,6 +478,33 @@ sequencer" is the OpenROAD flow.
      - at least 0.8, at most 0.95
      - detector, comparator and bias
      - met
+   * - model_low
+     - lowest frequency of the model, band 3 at 0.2 V
+     - 17.31 (slow, -40 C)
+     - 18 (typical, 27 C)
+     - 18.8 (fast, 125 C)
+     - GHz
+     - at most 18.8
+     - Verilog-A model
+     - met
+   * - model_high
+     - highest frequency of the model, band 0 at 0.9 V
+     - 19.76 (slow, -40 C)
+     - 20.35 (typical, 27 C)
+     - 20.73 (fast, 125 C)
+     - GHz
+     - at least 19.45
+     - Verilog-A model
+     - met
+   * - model_overlap
+     - smallest overlap of adjacent coarse bands in the model
+     - -17.14 (fast, 125 C)
+     - 203.2 (typical, 27 C)
+     - 203.2 (typical, 27 C)
+     - MHz
+     - at least 0
+     - Verilog-A model
+     - missed
 
 Rows of tutqo that lack figures in this run, with the reason that the run gives:
 
@@ -485,20 +512,16 @@ Rows of tutqo that lack figures in this run, with the reason that the run gives:
 - tune_low: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
 - tune_high: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
 - tune_overlap: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- lock_phase: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9
-- lock_start: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9
-- lock_ready: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286769788628383e-9
+- lock_phase: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
+- lock_start: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
+- lock_ready: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
 - wake_time: 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
 - ready_early: 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
 - out_swing: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
 - vce_peak: 2 of 3 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
 - loop_stability: overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin...
-- model_freq: there is no [[bench]] named model yet
-- flow_slack_slow: there is no [[bench]] named flow yet
-- flow_slack_fast: there is no [[bench]] named flow yet
-- flow_route: there is no [[bench]] named flow yet
 
-.. list-table:: Configuration tutqo_core, sign-off run of 2aa7fc6, verdict PASS
+.. list-table:: Configuration tutqo_core, sign-off run of 572e5d3, verdict PASS
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -536,8 +559,11 @@ to the transistors by the model_freq row.
 
 .. tuning: begin, written by doc/datasheet.py
 
-The tuning curves of the Verilog-A model are not drawn, because ``make tuning-curves``
-has not been run. The tune rows above give the band ends on the transistors.
+.. figure:: tuning_curves.png
+   :alt: tuning curves
+
+   Frequency and gain of the four bands at three corners, from the Verilog-A model
+   (written by doc/tuning_curves.py from make tuning-curves at 2ec581b; Verilog-A model fed by the schematic blocks and the extracted core at each corner, at the amplitude where the detector reaches its reference), drawn by doc/plot_tuning.py from doc/tuning_curves.csv.
 
 .. tuning: end
 
@@ -724,7 +750,7 @@ in place of the estimated collector and emitter wire loads of the schematic.
 
 .. checks: begin, written by doc/datasheet.py
 
-.. list-table:: Layout checks and planted faults, sign-off run of 2aa7fc6
+.. list-table:: Layout checks and planted faults, sign-off run of 572e5d3
    :header-rows: 1
    :widths: 8 22 60 8
 
@@ -734,11 +760,15 @@ in place of the estimated collector and emitter wire loads of the schematic.
      - Status
    * - faults
      - seq_short_charge
-     - caught by spec:seq_bench: 13 (at most 0) at typical
+     - caught by spec:seq_bench: 43 (at most 0) at typical
      - pass
    * - faults
      - coil_port_swapped
      - caught by spec:mode_phase: 180.88 deg (at most 10) at typical
+     - pass
+   * - faults
+     - bank_bit0_doubled
+     - caught by spec:model_high: 19.2616 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.159, 1 outside
      - pass
    * - drc
      - tutqo_core
@@ -820,18 +850,9 @@ with the reason for the miss.
    * - loop_stability
      - at most 20 %
      - no meaningful figure: the amplitude loop has not settled when IBIAS steps at 24 ns (det falls by 22 to 45 mV after the step), so overshoot_pct reads -100 at every corner
-   * - model_freq
-     - at most 0.5 %
-     - not built yet: the Verilog-A model and its command bench come with the model
-   * - flow_slack_slow
-     - at least 0 ns
-     - not built yet: the sequencer's OpenROAD flow script
-   * - flow_slack_fast
-     - at least 0 ns
-     - not built yet: the sequencer's OpenROAD flow script
-   * - flow_route
-     - at most 0
-     - not built yet: the sequencer's OpenROAD flow script
+   * - model_overlap
+     - at least 0 MHz
+     - unmet at fast only: the model puts the overlaps of adjacent bands at -14 to -17 MHz (worst bands 0 and 1) at the amplitude where the detector reaches its reference (typical 203 MHz, slow 200 MHz); against the band-1 transistor runs of the model bench the model reads 0.21% high at 0.2 V and 0.10% high at 0.9 V at fast, which alone moves the overlap by about +21 MHz, so the sign is within the model's error; the tune bench reads +86 MHz there but away from the regulated amplitude (design review DR21)
 
 .. list-table:: Parts open
    :header-rows: 1
@@ -839,12 +860,6 @@ with the reason for the miss.
 
    * - Part
      - State
-   * - verilog_a_model
-     - not built yet: the event-free OpenVAF model of frequency, amplitude and wake-up delay
-   * - openroad_flow
-     - not built yet: the sequencer through the sg13g2_stdcell OpenROAD flow
-   * - fault_circuit_model
-     - not planted yet: the second circuit fault, one that moves a figure of the model
    * - lock_sweep
      - make lock-sweep ran (Lock sweep record): at slow, -40 C 49 of 50 samples locked (post figures: phase at most 0.445 deg, amplitude ratio at least 0.994, ready ratio at least 0.972) and one was refused because its tail still moved at the kick, so signoff gives the rows no figure; at slow, 125 C no sample raised READY, for the reason of lock_phase
    * - crossings

@@ -249,7 +249,15 @@ cut's sign-off on the schematic.
        row mode_phase); wake and lock take their run length as a
        parameter.
      - CI time on a clean clone
-     - The CI run of commit 2aa7fc6 took 29 minutes 40 seconds on eight cores, inside the 30-minute aim with little margin; the CI run of 502150c had taken 36 minutes. The tune bench takes about 20 minutes a run for its eight transients, and the lock bench 20 runs of 22 ns.
+     - The CI run of commit 572e5d3, which added the model, curves and flow
+       benches and the bank fault, took 31 minutes 34 seconds on eight cores
+       (225 CPU minutes), over the 30-minute aim; the landing of 2aa7fc6
+       took 32 minutes and that of 502150c 36 minutes. The lock and loop
+       benches now run on the trapezoidal method, which cut them by about a
+       sixth and a quarter. The last run to finish is the wake at fast,
+       -40 C for vce_peak (9.4 minutes), which the sign-off queues after the
+       lock rows, 21 minutes in; the tune bench still takes 15 to 19 minutes
+       a run.
    * - DR20
      - A 10% supply step in RUN moved the frequency by 155 MHz at
        typical.
@@ -276,6 +284,8 @@ cut's sign-off on the schematic.
        model_overlap), and the model bench holds the model to the
        transistors within 0.5%.
      - rows model_freq, model_low, model_high, model_overlap
-     - The model bench and make tuning-curves ran before the CI run named in
-       the README; see "Tune bench away from the regulated amplitude" in
+     - In the CI run of 572e5d3 the model was within 0.017% (typical) to
+       0.219% (fast) of the transistors, and its band overlap read 203 MHz at
+       typical, 200 MHz at slow and -17 MHz at fast, where the tune bench
+       read 86 MHz; see "Tune bench away from the regulated amplitude" in
        the design failures.

@@ -20,6 +20,7 @@ OTHER_NETLISTS = {
     "pn": "one core transistor and the tank",
     "detector": "detector, comparator and bias",
     "model": "Verilog-A model and schematic",
+    "curves": "Verilog-A model",
     "flow": "routed sequencer",
 }
 
