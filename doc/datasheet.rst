@@ -813,7 +813,7 @@ with the reason for the miss.
      - Best figure and reason
    * - main
      - at most 10 deg
-     - unmet at fast only: in the CI run of 2aa7fc6 ngspice stops with "timestep too small" in a saturated core npn13G2 at 11.4 ns at fast, 125 C; typical gives 0.00078 deg and slow, -40 C (with the READY tap at 9/12) met in a run outside CI at 0.00037 deg, wake 9.96 ns, loop error -25.9%
+     - unmet at fast only: in the CI runs of 2aa7fc6 and 572e5d3 ngspice stops with "timestep too small" in a saturated core npn13G2 at 11.4 ns at fast, 125 C; typical gives 0.00078 deg and slow, -40 C (with the READY tap at 9/12) met in a run outside CI at 0.00037 deg, wake 9.96 ns, loop error -25.9%
    * - wake_time
      - at most 20 ns
      - unmet at fast only, for the reason of main; typical 9.68 ns
@@ -825,25 +825,25 @@ with the reason for the miss.
      - no figure at fast, -40 C (READY falls again at 13.5 ns, so the run is refused) and at 125 C (ngspice stops at 19.5 ns); the peak there was 1.33 V before the run ended, and fast, 27 C gives 1.33 V
    * - tune_low
      - at most 18.8 GHz
-     - in the CI run of 2aa7fc6 the fast, -40 C tune run stops in its operating point (npn13G2 self-heating returns NaN); in the earlier CI run of 502150c core 1 there still grew from 0.217 to 0.236 V over the last two nanoseconds, and at fast, 125 C ngspice stops at 3 ns in the bias replica's npn13G2; the other four points give 17.06 to 17.92 GHz
+     - in the CI runs of 2aa7fc6 and 572e5d3 the fast, -40 C tune run stops in its operating point (npn13G2 self-heating returns NaN); in the CI run of 572e5d3 the other five points give 17.06 to 18.33 GHz, though read away from the regulated amplitude (design review DR21)
    * - tune_high
      - at least 19.45 GHz
-     - for the reason of tune_low; the lowest of the other four is 19.477 GHz at slow, 125 C
+     - for the reason of tune_low; the lowest of the other five is 19.477 GHz at slow, 125 C
    * - tune_overlap
      - at least 0 MHz
-     - for the reason of tune_low; the smallest of the other four is 79.7 MHz at typical, 125 C
+     - for the reason of tune_low; the smallest of the other five is 79.9 MHz at typical, 125 C, and the model puts it at -17 MHz at fast (row model_overlap)
    * - out_swing
      - at least 0.3 V
-     - for the reason of tune_low; the smallest of the other four is 0.342 V at slow, 125 C
+     - for the reason of tune_low; the smallest of the other five is 0.342 V at slow, 125 C
    * - lock_phase
      - at most 10 deg
-     - unmet at slow, 125 C: in band 3 the tails stay clamped at the start-up maximum (about 5.6 mA) and the amplitude stops at 0.42 V differential with the detector at 137 mV against a Vref of 214 mV, so READY never rises in any of the 10 samples; at slow, -40 C all 10 samples lock within 0.38 deg
+     - unmet at slow, 125 C: in band 3 the tails stay clamped at the start-up maximum (about 5.6 mA) and the amplitude stops at 0.42 V differential with the detector at 137 mV against a Vref of 214 mV, so READY never rises in any of the 10 samples; at slow, -40 C all 10 samples lock within 0.39 deg in the CI run of 572e5d3
    * - lock_start
      - at least 0.8
-     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest amplitude ratio is 0.997
+     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest amplitude ratio is 0.996
    * - lock_ready
      - at least 0.7
-     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest ready ratio is 0.995
+     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest ready ratio is 0.995 (CI run of 572e5d3)
    * - bias_start
      - at most 5 ns
      - 6.14 ns at slow, -40 C against 5 ns: the start-up maximum creeps by about 10% over 5 ns while the replica's sense loop settles; typical 3.12 ns and fast 4.86 ns are met
