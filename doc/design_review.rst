@@ -275,7 +275,7 @@ cut's sign-off on the schematic.
        is 1.35 V differential at fast, 125 C and 0.30 V at typical, -40 C,
        against 0.6 to 0.7 V once the loop regulates, and band 1 at
        VTUNE 0.2 V reads 19.24 GHz at fast where a start-up from power-down
-       reads 19.66 GHz.
+       reads 19.66 GHz (runs outside CI named in the design failures).
      - major
      - Not fixed in the tune bench, whose settling test would refuse a run
        that starts from power-down while the loop is this slow. The model's

@@ -502,7 +502,7 @@ stays as a listed miss in the Mode changes record.
 Frequency read low by the integration method
 --------------------------------------------
 
-Seen while the model bench was built (band 1, typical, extracted core): the
+Seen while the model bench was built (band 1, typical; signoff sim runs outside CI on the working tree between fdddad5 and 7e8aa93, schematic blocks with the extracted core): the
 start-up transient at the project's gear method with a 3 ps step limit read
 18.865 GHz at VTUNE 0.2 V, where a 0.5 ps limit, or a reltol of 1e-5,
 read 18.951 GHz. Gear's numerical damping also slowed the start-up by
@@ -524,7 +524,8 @@ not survive the reset before each run.
 Start-up kick rang down at slow
 -------------------------------
 
-Seen in the model bench's first start-up run at slow, -40 C: the kick at
+Seen in the model bench's first start-up run at slow, -40 C (same runs as
+above): the kick at
 0.1 ns, before the tails conducted, rang down to nothing, and with charge
 falling at 3 ns the tails never reached the start-up maximum, so band 1
 never started within 14 ns.
@@ -539,7 +540,8 @@ edge drops it, and kicks at 3 ns. The macro itself was not changed.
 READY threshold above the reference on a fast ramp
 --------------------------------------------------
 
-Seen in the model bench's first runs: on the detector's wide tone ramp
+Seen in the model bench's first runs (same runs as above): on the
+detector's wide tone ramp
 (0.35 V a side in 10 ns) READY rose at a larger amplitude than the one
 where det reached its reference, so the model's READY threshold sat above
 its regulated amplitude and the model never raised READY.
@@ -555,7 +557,7 @@ Tune bench away from the regulated amplitude
 --------------------------------------------
 
 Seen while the model bench was compared with the tune bench at fast,
-125 C: in band 1 at VTUNE 0.2 V the tune bench read 19.24 GHz where the
+125 C (signoff sim runs outside CI on the working tree between fdddad5 and 7e8aa93, schematic blocks with the extracted core, the tune bench there on the trapezoidal method): in band 1 at VTUNE 0.2 V the tune bench read 19.24 GHz where the
 model bench's start-up from power-down read 19.66 GHz. The core amplitude
 at the end of the tune run was 1.35 V differential at fast and 0.30 V at
 typical, -40 C, against 0.6 to 0.7 V in the wake and model benches.
@@ -573,3 +575,34 @@ and the loop_stability row), so the bench's settling test would refuse it.
 The model's tuning curves (make tuning-curves) are taken at the amplitude
 where the detector reaches its reference, and they put the band overlap at
 fast, 125 C at -17 MHz, where the tune bench reads +86 MHz.
+
+Model band overlap at fast
+--------------------------
+
+Seen in the curves bench of the CI run of 572e5d3 (Verilog-A model fed by
+the schematic blocks and the extracted core): at fast, 125 C the model puts
+the overlap of adjacent bands at -14 to -17 MHz, and its lowest frequency at
+18.796 GHz against the 18.8 GHz limit, so the range at fast has almost no
+room at either end.
+
+Cause: not settled. Against the band-1 transistor runs of the model bench
+the model reads 0.21% high at VTUNE 0.2 V and 0.10% high at 0.9 V at fast,
+which alone accounts for about 21 MHz of overlap. A direct large-signal run
+of one collector node (outside CI, same working tree as above) matched the
+model's varactor capacitance within 0.2%, so the rest of the error lies in
+the active cores, which the model leaves out.
+
+Not fixed, and no attempt at a fix has been made: a larger varactor would
+change the drawn core, and a smaller bank unit would lift the lowest
+frequency at fast over its limit.
+
+Worst error of the model read as zero
+-------------------------------------
+
+Seen in the model measurement's own tests: a model at 101 GHz against
+transistors at 100 GHz read 0% error, and 98 against 100 read 100%.
+
+Cause: Tcl divided the two integers as integers.
+
+Fix: the ratio is taken in floating point; the tests with integer inputs
+stay in.
