@@ -46,6 +46,8 @@ let en = v(en)
 let ready = v(ready)
 let buf_en = v(xdut.buf_en)
 let kick = v(kick)
+let det = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
+let vref = v(xdut.xanalog.xbias.vset)-v(xdut.xanalog.dref)
 
 * tail currents from the two emitters of each core
 let i1 = -@q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
@@ -55,7 +57,7 @@ let i4 = -@q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq4n.q
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lock.dat d1 d2 d3 d4 en ready buf_en kick i1 i2 i3 i4
+wrdata lock.dat d1 d2 d3 d4 en ready buf_en kick det vref i1 i2 i3 i4
 
 * loop error against vref over the last nanosecond
 let wstart = tstop - 1e-9

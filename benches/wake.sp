@@ -45,6 +45,10 @@ save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
 + v(xdut.xanalog.det) v(xdut.xanalog.dref) v(xdut.xanalog.xbias.vset)
 + v(xdut.xanalog.xbuf.tail) v(outp) v(outn)
 + v(xdut.buf_en) i(vdd) v(xload.tail) v(vdd)
++ @q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
++ @q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
 let tstop = toff + 2e-9
 tran 1p $&tstop 0 1.5p
 let wstart = toff - 1e-9
@@ -56,10 +60,18 @@ let d4 = v(c4p)-v(c4n)
 let en = v(en)
 let ready = v(ready)
 let buf_en = v(xdut.buf_en)
+let det = v(xdut.xanalog.det)-v(xdut.xanalog.dref)
+let vref = v(xdut.xanalog.xbias.vset)-v(xdut.xanalog.dref)
+
+* tail currents from the two emitters of each core
+let i1 = -@q.xdut.xanalog.xcore.xq1p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq1n.qnpn13g2[ie]
+let i2 = -@q.xdut.xanalog.xcore.xq2p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq2n.qnpn13g2[ie]
+let i3 = -@q.xdut.xanalog.xcore.xq3p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq3n.qnpn13g2[ie]
+let i4 = -@q.xdut.xanalog.xcore.xq4p.qnpn13g2[ie] - @q.xdut.xanalog.xcore.xq4n.qnpn13g2[ie]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat d1 d2 d3 d4 en ready buf_en
+wrdata wake.dat d1 d2 d3 d4 en ready buf_en det vref i1 i2 i3 i4
 
 * peak collector-emitter voltage of every npn13g2, whole run
 let hi1 = (v(c1p)+v(c1n)+abs(v(c1p)-v(c1n)))/2

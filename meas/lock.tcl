@@ -24,6 +24,6 @@ if {![dict get $kick ok]} {
     puts stderr "lock: the kick did not set core 3 against cores 1, 2 and 4"
     exit 1
 }
-foreach name {phase_deg amp_ratio ready_ratio wake_ns amp_v envelope ready_rises} {
+foreach name {phase_deg amp_ratio ready_ratio wake_ns amp_v envelope env_min_after_ready tail_peak_ma det_drift_pct_per_ns ready_rises} {
     puts [format "%s = %.6g" $name [dict get $figures $name]]
 }

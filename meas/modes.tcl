@@ -1,4 +1,5 @@
-# figures of the mode-change benches, final window at the end of the run
+# figures of the mode-change benches, final window at the end of the run;
+# the detector drift and tail current appear where the deck wrote their columns
 source [file join [file dirname [info script]] wave.tcl]
 
 if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
@@ -7,7 +8,7 @@ if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
 }
 if {[catch {
     set data [wave::read [file join $env(SIGNOFF_DIR) modes.dat]]
-    set figures [wave::macro_figures $data $env(SIGNOFF_VDD) end]
+    set figures [wave::macro_figures $data $env(SIGNOFF_VDD) end optional]
     if {[dict exists $data column kick]} {
         set kick [wave::kick_pattern $data]
     }
@@ -20,6 +21,8 @@ if {[info exists kick]} {
         puts [format "kick%d_mv = %.4g" $k [expr {$value * 1e3}]]
     }
 }
-foreach name {phase_deg amp_ratio ready_ratio wake_ns amp_v envelope ready_rises} {
-    puts [format "%s = %.6g" $name [dict get $figures $name]]
+foreach name {phase_deg amp_ratio ready_ratio wake_ns amp_v envelope env_min_after_ready ready_rises tail_peak_ma det_drift_pct_per_ns} {
+    if {[dict exists $figures $name]} {
+        puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
 }

@@ -12,7 +12,7 @@ if {[catch {
     puts stderr "wake: $message"
     exit 1
 }
-foreach name {wake_ns ready_ratio phase_deg amp_ratio amp_v envelope period_ps ready_rises} {
+foreach name {wake_ns ready_ratio phase_deg amp_ratio amp_v envelope env_min_after_ready tail_peak_ma det_drift_pct_per_ns period_ps ready_rises} {
     puts [format "%s = %.6g" $name [dict get $figures $name]]
 }
 foreach k {1 2 3 4} phase [dict get $figures phases] {

@@ -109,6 +109,79 @@ proc wave::at {t v when} {
     return $v0
 }
 
+# value between samples i and i + 1, linearly interpolated
+proc wave::between {t v i when} {
+    set last [expr {[llength $t] - 1}]
+    if {$i >= $last} {
+        return [lindex $v $last]
+    }
+    set t0 [lindex $t $i]
+    set t1 [lindex $t [expr {$i + 1}]]
+    set v0 [lindex $v $i]
+    set v1 [lindex $v [expr {$i + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($when - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
+}
+
+# time average over a window, trapezoidal between samples
+proc wave::mean {t v from to} {
+    if {!($to > $from)} {
+        error "wave: empty window from $from to $to"
+    }
+    if {$from < [lindex $t 0] || $to > [lindex $t end]} {
+        error "wave: the window from $from to $to lies outside the trace"
+    }
+    set count [llength $t]
+    set i [expr {max(0, [lsearch -sorted -real -bisect $t $from])}]
+    set before $from
+    set value [wave::between $t $v $i $from]
+    set area 0.0
+    incr i
+    while {$i < $count && [lindex $t $i] < $to} {
+        set now [lindex $t $i]
+        set next [lindex $v $i]
+        set area [expr {$area + ($now - $before) * ($next + $value) / 2.0}]
+        set before $now
+        set value $next
+        incr i
+    }
+    set last [wave::between $t $v [expr {$i - 1}] $to]
+    set area [expr {$area + ($to - $before) * ($last + $value) / 2.0}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# half the peak-to-peak swing of every window of the given width, stepped
+# by step from from until a window would pass to
+proc wave::amplitudes {t v from to width step} {
+    set count [llength $t]
+    set result {}
+    for {set start $from} {$start + $width <= $to} {set start [expr {$start + $step}]} {
+        set stop [expr {$start + $width}]
+        set i [expr {max(0, [lsearch -sorted -real -bisect $t $start])}]
+        if {[lindex $t $i] < $start} {incr i}
+        set high -Inf
+        set low Inf
+        set points 0
+        while {$i < $count && [lindex $t $i] <= $stop} {
+            set value [lindex $v $i]
+            if {$value > $high} {set high $value}
+            if {$value < $low} {set low $value}
+            incr points
+            incr i
+        }
+        if {$points < 2} {
+            error "wave: fewer than two points between $start and $stop"
+        }
+        lappend result [expr {($high - $low) / 2.0}]
+    }
+    if {![llength $result]} {
+        error "wave: no full window of [format %.4g $width] s between $from and $to"
+    }
+    return $result
+}
+
 # half the peak-to-peak swing in a window
 proc wave::amplitude {t v from to} {
     set high -Inf
@@ -210,9 +283,18 @@ proc wave::maximum {values} {
     return [lindex [lsort -real $values] end]
 }
 
-# figures of a macro run: cores d1..d4, en and ready at the pins
-# window "enfall" ends at the first fall of en after ready, "end" at the last sample
-proc wave::macro_figures {data vdd window} {
+# figures of a macro run: cores d1..d4, en, ready and buf_en at the pins,
+# and the loop columns det and vref (det - dref and vset - dref) and i1..i4
+# (tail currents); loop "required" refuses a run without them, "optional"
+# uses them where they exist and leaves the detector drift to a row
+# window "enfall" ends at the last fall of en, "end" at the last sample; the
+# wake-up is the last rise of en before the window
+# en at the pin falls over about 0.2 ns and the detector collapses on the way,
+# so "enfall" ends where en leaves 90% of vdd
+proc wave::macro_figures {data vdd window {loop required}} {
+    if {$loop ni {required optional}} {
+        error "wave: unknown loop columns setting $loop"
+    }
     set t [wave::time $data]
     set en [wave::column $data en]
     set ready [wave::column $data ready]
@@ -222,14 +304,25 @@ proc wave::macro_figures {data vdd window} {
     }
     set half [expr {$vdd / 2.0}]
 
-    set ten [wave::first_crossing $t $en $half rise]
-    set tready [wave::first_crossing $t $ready $half rise $ten]
     if {$window eq "enfall"} {
-        set tend [wave::first_crossing $t $en $half fall $tready]
+        set falls [wave::crossings $t $en [expr {0.9 * $vdd}] fall]
+        if {![llength $falls]} {
+            error "wave: en never falls"
+        }
+        set tend [lindex $falls end]
     } elseif {$window eq "end"} {
         set tend [lindex $t end]
     } else {
         error "wave: unknown window $window"
+    }
+    set rises [wave::crossings $t $en $half rise -Inf $tend]
+    if {![llength $rises]} {
+        error "wave: no rise crossing of en before $tend"
+    }
+    set ten [lindex $rises end]
+    set tready [wave::first_crossing $t $ready $half rise $ten]
+    if {$tready > $tend} {
+        error "wave: ready rises at $tready, after the final window"
     }
     set tstart [expr {$tend - 1e-9}]
     if {$tstart < $tready} {
@@ -257,6 +350,12 @@ proc wave::macro_figures {data vdd window} {
     set finals {}
     set ratios {}
     set envelopes {}
+    set lowest {}
+    set peak 0.0
+    set tpeak {}
+    set first [expr {max(0, [lsearch -sorted -real -bisect $t $ten])}]
+    if {[lindex $t $first] < $ten} {incr first}
+    set last [lsearch -sorted -real -bisect $t $tstart]
     foreach v $cores {
         set final [wave::amplitude $t $v $tstart $tend]
         if {$final <= 0} {
@@ -265,10 +364,30 @@ proc wave::macro_figures {data vdd window} {
         set before [wave::amplitude $t $v [expr {$tready - $period}] $tready]
         lappend finals $final
         lappend ratios [expr {$before / $final}]
-        lappend envelopes [expr {[wave::peak $t $v $ten $tstart] / $final}]
+
+        # envelope peak of this core, and where the largest of all lies
+        set high 0.0
+        for {set i $first} {$i <= $last} {incr i} {
+            set value [expr {abs([lindex $v $i])}]
+            if {$value > $high} {
+                set high $value
+                if {$value > $peak} {
+                    set peak $value
+                    set tpeak [lindex $t $i]
+                }
+            }
+        }
+        lappend envelopes [expr {$high / $final}]
+
+        # lowest amplitude a period long after ready, a quarter period apart
+        set sliding [wave::amplitudes $t $v $tready $tstart $period [expr {$period / 4.0}]]
+        lappend lowest [expr {[wave::minimum $sliding] / $final}]
+    }
+    if {$tpeak eq {}} {
+        error "wave: the cores never swing between en and the final window"
     }
 
-    return [dict create \
+    set figures [dict create \
         wake_ns [expr {($tready - $ten) * 1e9}] \
         ready_rises [llength [wave::crossings $t $ready $half rise $ten $tend]] \
         ready_ratio [wave::minimum $ratios] \
@@ -276,8 +395,48 @@ proc wave::macro_figures {data vdd window} {
         amp_ratio [expr {[wave::minimum $finals] / [wave::maximum $finals]}] \
         amp_v [wave::minimum $finals] \
         envelope [wave::maximum $envelopes] \
+        env_min_after_ready [wave::minimum $lowest] \
         period_ps [expr {$period * 1e12}] \
         phases $phases]
+
+    # tail current over the period centred on the envelope peak, which
+    # averages out its ripple at twice the frequency
+    set names [dict get $data names]
+    if {$loop eq "required" || [llength [lsearch -all -nocase -regexp $names {^i[1-4]$}]]} {
+        set from [expr {max([lindex $t 0], $tpeak - $period / 2.0)}]
+        set to [expr {min([lindex $t end], $tpeak + $period / 2.0)}]
+        set sum 0.0
+        foreach k {1 2 3 4} {
+            set sum [expr {$sum + [wave::mean $t [wave::column $data i$k] $from $to]}]
+        }
+        set tail [expr {$sum / 4.0}]
+        if {$tail <= 0} {
+            error "wave: the tails carry no current at the envelope peak at $tpeak"
+        }
+        dict set figures tail_peak_ma [expr {$tail * 1e3}]
+    }
+
+    # detector drift over the final window, second half against first; each
+    # half is cut to whole periods so that the ripple at twice the tone
+    # cancels, and the halves' centres lie that span apart
+    if {$loop eq "required" || [llength [lsearch -all -nocase -regexp $names {^(det|vref)$}]]} {
+        set det [wave::column $data det]
+        set vref [wave::mean $t [wave::column $data vref] $tstart $tend]
+        if {$vref <= 0} {
+            error "wave: vref averages [format %.4g $vref] V in the final window"
+        }
+        set middle [expr {($tstart + $tend) / 2.0}]
+        set span [expr {floor(($tend - $tstart) / 2.0 / $period) * $period}]
+        set early [wave::mean $t $det [expr {$middle - $span}] $middle]
+        set late [wave::mean $t $det $middle [expr {$middle + $span}]]
+        set drift [expr {100.0 * abs($late - $early) / ($span * 1e9) / $vref}]
+        if {$loop eq "required" && $drift > 1.0} {
+            error [format "wave: the detector moves by %.2f%% of Vref a nanosecond in the final window (%.1f to %.1f mV against %.1f mV), more than 1%%" \
+                $drift [expr {$early * 1e3}] [expr {$late * 1e3}] [expr {$vref * 1e3}]]
+        }
+        dict set figures det_drift_pct_per_ns $drift
+    }
+    return $figures
 }
 
 # rising and falling edge of the kick pulse

@@ -10,23 +10,36 @@ source [file join [file dirname [info script]] check.tcl]
 # a wake-up: en rises at ten, each core grows linearly from 0 at ten to peak
 # times its final amplitude at tgrow and returns to its final amplitude 1 ns
 # later, with its own lag in degrees; ready rises at tready, buf_en at tbuf
-# (2 ns after ready unless given), en falls at toff; with a kick, the tails
-# i1..i4 ramp to 8 mA between ten and tailup
+# (2 ns after ready unless given), en falls at toff, over enramp if given;
+# each core's envelope dips by its share of sags, 1 ns either side of tsag
+# (a negative share is a bump)
+# with loop, det = vref (1 + drift per ns from the middle of the final
+# nanosecond) with ripple at twice the tone, collapsing once en is under 80%
+# of vdd, and tail k ramps to tails(k) by tailup and then falls by droop of
+# it per ns; with a kick, the pulse ends at kick and the tails are 8 mA
 proc trace {path args} {
     array set p {
         f 19.125e9 step 1e-12 stop 30e-9 vdd 1.2
-        ten 2e-9 tgrow 12e-9 tready 9.5e-9 toff 26e-9 peak 1.0
+        ten 2e-9 tgrow 12e-9 tready 9.5e-9 toff 26e-9 peak 1.0 enramp 0
         lags {0 0 0 0} finals {0.3 0.3 0.3 0.3} kick {} tailup 2.5e-9
+        loop 1 vref 0.2 drift 0.0 ripple 0.003 tails {} droop 0.0
+        sags {0 0 0 0} tsag 16e-9
     }
     array set p $args
     if {![info exists p(tbuf)]} {
         set p(tbuf) [expr {$p(tready) + 2e-9}]
     }
+    if {$p(tails) eq ""} {
+        set p(tails) {8e-3 8e-3 8e-3 8e-3}
+    }
     set f [open $path w]
     set header "time d1 d2 d3 d4 en ready buf_en"
-    if {$p(kick) ne ""} {append header " kick i1 i2 i3 i4"}
+    if {$p(kick) ne ""} {append header " kick"}
+    if {$p(loop)} {append header " det vref"}
+    if {$p(kick) ne "" || $p(loop)} {append header " i1 i2 i3 i4"}
     puts $f $header
     set pi 3.141592653589793
+    set tmiddle [expr {$p(toff) - 0.5e-9}]
     set count [expr {int(round($p(stop) / $p(step)))}]
     for {set i 0} {$i <= $count} {incr i} {
         set t [expr {$i * $p(step)}]
@@ -36,14 +49,19 @@ proc trace {path args} {
             set share [expr {$p(peak) + (1.0 - $p(peak)) * min(1.0, ($t - $p(tgrow)) / 1e-9)}]
         }
         if {$share < 0} {set share 0.0}
+        set dip [expr {max(0.0, 1.0 - abs($t - $p(tsag)) / 1e-9)}]
         set row [list $t]
-        foreach lag $p(lags) final $p(finals) {
+        foreach lag $p(lags) final $p(finals) sag $p(sags) {
             set sign 1.0
             if {$p(kick) ne "" && $lag == 180} {set sign -1.0; set lag 0}
             set delay [expr {$lag / 360.0 / $p(f)}]
-            lappend row [expr {$sign * $final * $share * sin(2 * $pi * $p(f) * ($t - $delay)) + ($p(kick) ne "" ? $sign * 0.05 : 0.0)}]
+            set amplitude [expr {$final * $share * (1.0 - $sag * $dip)}]
+            lappend row [expr {$sign * $amplitude * sin(2 * $pi * $p(f) * ($t - $delay)) + ($p(kick) ne "" ? $sign * 0.05 : 0.0)}]
         }
         set en [expr {($t >= $p(ten) && $t < $p(toff)) ? $p(vdd) : 0.0}]
+        if {$p(enramp) > 0 && $t >= $p(toff)} {
+            set en [expr {$p(vdd) * max(0.0, 1.0 - ($t - $p(toff)) / $p(enramp))}]
+        }
         set ready [expr {($t >= $p(tready) && $t < $p(toff)) ? $p(vdd) : 0.0}]
         if {[info exists p(tdrop)] && $t >= $p(tdrop) && $t < $p(tdrop) + 2e-9} {
             set ready 0.0
@@ -52,8 +70,18 @@ proc trace {path args} {
         lappend row $en $ready $bufen
         if {$p(kick) ne ""} {
             lappend row [expr {($t >= 3e-9 && $t < $p(kick)) ? 1.0 : 0.0}]
-            set tail [expr {8e-3 * min(1.0, max(0.0, ($t - $p(ten)) / ($p(tailup) - $p(ten))))}]
-            lappend row $tail $tail $tail $tail
+        }
+        if {$p(loop)} {
+            set det [expr {$p(vref) * (1.0 + $p(drift) * ($t - $tmiddle) * 1e9) + $p(ripple) * cos(4 * $pi * $p(f) * $t)}]
+            set det [expr {$det * min(1.0, $en / (0.8 * $p(vdd)))}]
+            lappend row $det $p(vref)
+        }
+        if {$p(kick) ne "" || $p(loop)} {
+            set rise [expr {min(1.0, max(0.0, ($t - $p(ten)) / ($p(tailup) - $p(ten))))}]
+            set fall [expr {1.0 - $p(droop) * max(0.0, $t - $p(tailup)) * 1e9}]
+            foreach tail $p(tails) {
+                lappend row [expr {$tail * $rise * $fall}]
+            }
         }
         puts $f [join $row " "]
     }
@@ -137,8 +165,29 @@ proc detector_script {folder} {
     return [list $status $output]
 }
 
-proc figure {path name {window enfall} {vdd 1.2}} {
-    return [dict get [wave::macro_figures [wave::read $path] $vdd $window] $name]
+proc figure {path name {window enfall} {vdd 1.2} {loop required}} {
+    return [dict get [wave::macro_figures [wave::read $path] $vdd $window $loop] $name]
+}
+
+# a post script of the macro benches in its own run folder, on a copy of
+# path under the name that the deck writes; its exit status and output
+proc macro_script {script path name} {
+    global env here scratch
+    set folder [file join $scratch [file rootname [file tail $path]]_$script]
+    file mkdir $folder
+    file copy -force $path [file join $folder $name]
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 1.2
+    set status [catch {exec tclsh [file join $here .. meas $script.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+    return [list $status $output]
+}
+
+proc printed {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return "not printed"
+    }
+    return $value
 }
 
 # phase from zero crossings
@@ -178,6 +227,84 @@ check "falling edge" {wave::crossings $t $v 0.5 fall} {1.5 3.5}
 set path [trace [file join $scratch envelope.dat] peak 1.4]
 check "start-up envelope 1.4 times the final amplitude" {figure $path envelope} 1.4 0.01
 check "a plain ramp has no overshoot" {figure [file join $scratch ready.dat] envelope} 1.0 0.01
+
+# tail current at the envelope peak: the mean of 4, 5, 6 and 7 mA, falling
+# by 2% a nanosecond from 2.5 ns, read at 12 ns where the envelope peaks
+set path [trace [file join $scratch tail_peak.dat] peak 1.4 tails {4e-3 5e-3 6e-3 7e-3} droop 0.02]
+check "tail current at the envelope peak" {figure $path tail_peak_ma} 4.455 0.01
+set path [trace [file join $scratch tail_bump3.dat] tails {7e-3 4e-3 6e-3 5e-3} droop 0.02 sags {0 0 -0.5 0}]
+check "tail current where core 3 peaks at 16 ns" {figure $path tail_peak_ma} 4.015 0.01
+set path [trace [file join $scratch tail_bump1.dat] tails {5e-3 6e-3 4e-3 7e-3} droop 0.02 sags {-0.5 0 0 0} finals {0.3 0.3 0.3 0.32}]
+check "tail current where core 1 peaks, core 4 larger in the final window" {figure $path tail_peak_ma} 4.015 0.01
+set path [trace [file join $scratch tail_none.dat] tails {0 0 0 0}]
+fails "tails with no current" {figure $path tail_peak_ma} "*tails carry no current*"
+set path [trace [file join $scratch no_tails.dat] loop 0]
+fails "a wake file with no tail currents" {figure $path tail_peak_ma} "wave: no column i1"
+
+# lowest envelope after ready: the ramp passes 0.75 when ready rises, and a
+# dip takes one core to 0.7 at 16 ns
+check "lowest envelope after ready on a plain ramp" {figure [file join $scratch ready.dat] env_min_after_ready} 0.75 0.01
+set path [trace [file join $scratch dip2.dat] peak 1.4 sags {0 0.3 0.1 0}]
+check "lowest envelope after ready, deeper dip in core 2" {figure $path env_min_after_ready} 0.7 0.01
+set path [trace [file join $scratch dip4.dat] peak 1.4 sags {0.1 0 0 0.3} finals {0.3 0.24 0.3 0.3}]
+check "lowest envelope after ready, deeper dip in core 4" {figure $path env_min_after_ready} 0.7 0.01
+set path [trace [file join $scratch overshoot.dat] peak 1.4]
+check "an overshoot that settles never goes under the final amplitude" {figure $path env_min_after_ready} 1.0 0.01
+
+# detector drift over the final window
+set path [trace [file join $scratch drift_small.dat] drift 0.003]
+check "detector drifting 0.3% of vref a nanosecond" {figure $path det_drift_pct_per_ns} 0.3 0.01
+set path [trace [file join $scratch drift_rising.dat] drift 0.03]
+fails "detector rising 3% of vref a nanosecond" {figure $path phase_deg} "*moves by 3.00% of Vref a nanosecond*"
+set path [trace [file join $scratch drift_falling.dat] drift -0.012]
+fails "detector falling 1.2% of vref a nanosecond" {figure $path phase_deg} "*moves by 1.20% of Vref a nanosecond*"
+check "a mode-change run reads the drift without refusing it" {figure $path det_drift_pct_per_ns enfall 1.2 optional} 1.2 0.01
+set path [trace [file join $scratch enramp.dat] enramp 0.4e-9]
+check "en falling over 0.4 ns leaves the detector's collapse out of the window" {figure $path det_drift_pct_per_ns} 0.0 0.02
+set path [trace [file join $scratch no_vref.dat] vref 0.0]
+fails "vref at zero" {figure $path phase_deg} "*vref averages 0 V*"
+set path [trace [file join $scratch no_loop.dat] loop 0]
+fails "a wake file with no detector columns" {figure $path phase_deg} "wave: no column *"
+check "a mode-change file with no detector columns" {dict exists [wave::macro_figures [wave::read $path] 1.2 enfall optional] det_drift_pct_per_ns} 0
+check "a mode-change file with no detector columns still gives its phase" {figure $path phase_deg enfall 1.2 optional} 0.0 0.2
+fails "an unknown loop setting" {figure $path phase_deg enfall 1.2 maybe} "*unknown loop columns setting maybe*"
+
+# re-enable: the figures follow the last rise of en
+set path [trace [file join $scratch rerun.dat] stop 44e-9 ten 21e-9 tgrow 31e-9 tready 29e-9 toff 60e-9 tailup 22e-9]
+check "wake time from the second rise of en" {
+    set data [wave::read $path]
+    set en [wave::column $data en]
+    set t [wave::time $data]
+    set early [lmap v $en ti $t {expr {$ti >= 1e-9 && $ti < 16e-9 ? 1.2 : $v}}]
+    dict set data column en $early
+    dict get [wave::macro_figures $data 1.2 end] wake_ns
+} 8.0 0.005
+
+# post scripts of the wake, lock and mode-change benches
+set path [trace [file join $scratch post_good.dat] peak 1.4 drift 0.003 tails {4e-3 5e-3 6e-3 7e-3} droop 0.02]
+lassign [macro_script wake $path wake.dat] status output
+check "wake post exits 0 on a settled run" {set status} 0
+check "wake post prints the tail current at the peak" {printed $output tail_peak_ma} 4.455 0.01
+check "wake post prints the lowest envelope after ready" {printed $output env_min_after_ready} 1.0 0.01
+check "wake post prints the detector drift" {printed $output det_drift_pct_per_ns} 0.3 0.01
+lassign [macro_script wake [file join $scratch drift_rising.dat] wake.dat] status output
+check "wake post fails on a moving detector" {set status} 1
+check "the moving detector is named" {string match "*moves by 3.00% of Vref*" $output} 1
+lassign [macro_script wake [file join $scratch no_loop.dat] wake.dat] status output
+check "wake post fails with no detector columns" {list $status [string match "wake: wave: no column *" $output]} {1 1}
+lassign [macro_script wake [file join $here cases garbled.dat] wake.dat] status output
+check "wake post fails on a garbled file" {list $status [string match "*is not a number*" $output]} {1 1}
+lassign [macro_script modes [file join $scratch end.dat] modes.dat] status output
+check "modes post exits 0 on a file with the loop columns" {set status} 0
+check "modes post prints the drift where the deck wrote det" {printed $output det_drift_pct_per_ns} 0.0 0.01
+set path [trace [file join $scratch modes_plain.dat] toff 40e-9 loop 0]
+lassign [macro_script modes $path modes.dat] status output
+check "modes post exits 0 on a file with no loop columns" {set status} 0
+check "modes post prints ready rises" {printed $output ready_rises} 1
+check "modes post prints no drift without det" {printed $output det_drift_pct_per_ns} "not printed"
+set path [trace [file join $scratch modes_drift.dat] toff 40e-9 drift 0.05]
+lassign [macro_script modes $path modes.dat] status output
+check "modes post prints a drift of 5% without refusing the run" {list $status [printed $output det_drift_pct_per_ns]} {0 5}
 
 # buf_en before the final window
 set path [trace [file join $scratch bufen.dat] tready 9.5e-9 tbuf 20e-9]
