@@ -23,7 +23,9 @@ gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m
 gk4 c4n c4p kick 0 1.1m
 
-.param tstop=22n
+* buf_en rises as late as 21.1 ns at slow, 125 C, and the final window
+* must open a nanosecond after it
+.param tstop=23.5n
 .csparam tstop={tstop}
 
 .control
