@@ -606,3 +606,45 @@ Cause: Tcl divided the two integers as integers.
 
 Fix: the ratio is taken in floating point; the tests with integer inputs
 stay in.
+
+Absolute current tolerance against the typical figures
+------------------------------------------------------
+
+Seen in the wake at fast, 1.32 V, 125 C (see "Simulator stops at the fast
+corner"): ngspice stopped in a shallowly saturated core npn13G2 under the
+default absolute current tolerance, and abstol=1e-10 ran it through. Before
+the option was added to every configuration, the typical wake and lock were
+each run twice on the landed circuit with the extracted core, once with the
+old options and once with abstol=1e-10 (signoff sim runs outside CI, typical
+at 27 C, lock without mismatch, benches of commit 5569aed). Both posts now
+refuse these runs because the detector still moves in the final window, so
+the post figures below were read by the same measurement without that
+refusal.
+
+================================  ===========  ===========  ===========  ===========
+Figure                            wake before  wake after   lock before  lock after
+================================  ===========  ===========  ===========  ===========
+wake_ns                           9.677        9.677        10.680       10.677
+ready_ratio                       1.3044       1.3070       1.0513       1.0523
+amp_v (V)                         0.5876       0.5867       0.6233       0.6231
+envelope                          1.4537       1.4565       1.0631       1.0640
+env_min_after_ready               1.0023       1.0029       1.0009       1.0014
+tail_peak_ma                      5.512        5.520        5.536        5.540
+phase_deg                         0.00062      0.00057      5.7e-06      5.7e-06
+det_mv                            209.55       209.09       230.84       230.77
+vref_mv                           205.04       205.03       205.74       205.71
+loop_error_pct                    2.20         1.98         12.20        12.19
+det_drift_pct_per_ns              3.03         3.01         2.02         2.09
+idd_ma                            20.977       20.943
+vce_max_v                         1.2119       1.2119
+out_vpp (V)                       0.5505       0.5503
+tail_kick_ma_1                                              4.371        4.371
+CPU time                          7 min 34 s   8 min 21 s   2 min 57 s   2 min 54 s
+================================  ===========  ===========  ===========  ===========
+
+Every amplitude, time and current agrees within 0.3%. The loop error and
+the drift are small differences of a detector that falls by about 6 mV/ns
+in the wake window, and they move by a few tenths of a point.
+
+Fix: abstol=1e-10 is in the [spice] options of the macro's and the drawn
+core's configurations and of the crossings and mode-change records.
