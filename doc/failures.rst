@@ -610,9 +610,9 @@ stay in.
 Absolute current tolerance against the typical figures
 ------------------------------------------------------
 
-Seen in the wake at fast, 1.32 V, 125 C (see "Simulator stops at the fast
-corner"): ngspice stopped in a shallowly saturated core npn13G2 under the
-default absolute current tolerance, and abstol=1e-10 ran it through. Before
+Seen in the wake at fast, 1.32 V, 125 C (design review, DR24): ngspice
+stopped in a shallowly saturated core npn13G2 under the default absolute
+current tolerance, and abstol=1e-10 ran it through. Before
 the option was added to every configuration, the typical wake and lock were
 each run twice on the landed circuit with the extracted core, once with the
 old options and once with abstol=1e-10 (signoff sim runs outside CI, typical
