@@ -54,6 +54,8 @@ option numdgt=9
 set suffix = .dat
 
 * tank q of each band from the powered-down macro, middle of the tuning range
+* a 100 gohm shunt, as in the wake bench, carries the powered-down operating
+* point at ff, -40 c; each transient's reset restores the project's options
 alterparam on = 0
 alterparam vt = 0.55
 foreach code 0 1 2 3
@@ -68,6 +70,7 @@ foreach code 0 1 2 3
     alterparam code1 = 0
   end
   reset
+  option rshunt=1e11
   ac lin 801 15e9 25e9
   let z = mag(v(c1p)-v(c1n))
   let zmax = vecmax(z)

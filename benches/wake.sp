@@ -27,6 +27,10 @@ in4 c4p c4n dc 0 trrandom(2 5p 0 {sig} 0)
 
 .control
 * tank noise in power-down, 10 to 30 ghz
+* the powered-down operating point fails at ff, 1.32 v, -40 c with the
+* 1 tohm shunt of the project's options, so the noise runs with 100 gohm;
+* the reset below restores the options for the transient
+option rshunt=1e11
 noise v(c1p,c1n) vvt lin 201 10e9 30e9
 setplot noise2
 let vn2 = onoise_total^2

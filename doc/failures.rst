@@ -648,3 +648,54 @@ in the wake window, and they move by a few tenths of a point.
 
 Fix: abstol=1e-10 is in the [spice] options of the macro's and the drawn
 core's configurations and of the crossings and mode-change records.
+
+Powered-down operating point at fast, -40 C
+-------------------------------------------
+
+Seen in the CI runs of 2aa7fc6 and 572e5d3 (design review, DR25): at ff,
+1.32 V, -40 C the operating point of the powered-down macro failed under
+gmin and source stepping, so the wake's .noise gave no result and the tune
+bench stopped. The log shows the npn13G2 self-heating receiving NaN in the
+first iteration, after which every stepping method starts from NaN. In the
+tune bench the AC runs of bands 1 and 2 failed, while those of bands 0 and
+3 and the operating points of its eight transients (EN high) completed.
+
+Tried, outside CI on the landed circuit with the extracted core, in copies
+of the wake deck reduced to its .noise and of the tune deck reduced to its
+AC runs and the operating points of its transients, with the project's
+options:
+
+- The unchanged deck converges at -45, -41, -39 and -35 C and at 1.30 V,
+  with the noise at 46.36 to 47.71 uV, and fails only at -40 C, 1.32 V. The
+  failure is a numerical accident of that one point.
+- gmin=1e-10, gminsteps=50, noopiter and abstol=1e-10 failed the .noise.
+- itl1=1000, and a .nodeset of the eight core thermal nodes at zero, ran
+  the .noise but not the AC runs of bands 1 and 2. A .nodeset of every
+  node at the converged solution failed the .noise.
+- rshunt of 1e10, 1e11 or 1e13, set just before the analysis, ran both.
+  Set again to the project's 1e12 it failed.
+
+Fix: the wake's .noise and the tune bench's powered-down AC runs set
+rshunt=1e11 just before them, and the reset ahead of each transient
+restores the project's options, which a small deck confirmed. With
+abstol=1e-10 in the options, the reduced decks gave:
+
+=================  ==========================  ==========================
+Corner             noise_uv, before and after  q_band_0 to _3, after
+=================  ==========================  ==========================
+typical            50.5233, 50.5233            21.34, 20.19, 19.28, 18.54
+slow, -40 C        43.3583, 43.3583            25.24, 23.36, 21.97, 20.89
+slow, 125 C        60.2083, 60.2083            17.26, 16.03, 15.10, 14.36
+fast, -40 C        no result, 47.2698          25.23, 24.14, 23.25, 22.51
+fast, 27 C         53.8547, 53.8549            21.54, 20.58, 19.79, 19.13
+fast, 125 C        64.5760, 64.5760            17.69, 16.86, 16.19, 15.63
+=================  ==========================  ==========================
+
+The tank Q of every band matched the unchanged deck within 0.002%
+at every corner where that deck converged. The whole wake at fast, -40 C
+(signoff sim, outside CI, 10 minutes) then ran through its .noise
+(sigma 2574 nA) and its transient: peak VCE 1.33 V, 0.547 V peak to peak
+out, detector 31.6% under Vref at 25 to 26 ns, and the post refused the
+run because READY falls again at 14.1 ns (design review, DR23). The tune
+bench was not run whole at that corner. The cause of the NaN was not
+found, so a change of the circuit can move the accident to another point.
