@@ -1,6 +1,7 @@
 # tests of the waveform measurements, on synthetic traces with known answers
 source [file join [file dirname [info script]] .. meas wave.tcl]
 source [file join [file dirname [info script]] .. meas detector.tcl]
+source [file join [file dirname [info script]] .. meas loop.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [pwd] build tests meas]
@@ -149,6 +150,69 @@ proc detector_trace {path args} {
     }
     close $f
     return $path
+}
+
+# a loop step: ibias steps by istep at tstep over 0.1 ns and vref with it;
+# det sits offset above vref until tsettle before the step, then on vref,
+# and after the step follows shape (time after the step, share of the vref
+# step) or else a first-order response with time constant tau; with ripple
+# at twice the tone, and without the ibias column when noibias is set
+proc loop_trace {path args} {
+    array set p {
+        f 19.125e9 step 2e-12 start 0 stop 20e-9 tstep 12e-9 tsettle 4e-9
+        vref 0.2 istep 1.1 ib 100e-6 offset 0.05 shape {} tau 1e-9 ripple 0.002
+        noibias 0
+    }
+    array set p $args
+    set f [open $path w]
+    puts $f [expr {$p(noibias) ? "time det vref" : "time det vref ibias"}]
+    set pi 3.141592653589793
+    set jump [expr {$p(vref) * ($p(istep) - 1.0)}]
+    set first [expr {int(round($p(start) / $p(step)))}]
+    set count [expr {int(round($p(stop) / $p(step)))}]
+    for {set i $first} {$i <= $count} {incr i} {
+        set t [expr {$i * $p(step)}]
+        set ramp [expr {min(1.0, max(0.0, ($t - $p(tstep)) / 0.1e-9))}]
+        set vref [expr {$p(vref) + $jump * $ramp}]
+        set ibias [expr {$p(ib) * (1.0 + ($p(istep) - 1.0) * $ramp)}]
+        if {$t < $p(tstep) - $p(tsettle)} {
+            set det [expr {$p(vref) * (1.0 + $p(offset))}]
+        } elseif {$t < $p(tstep)} {
+            set det $p(vref)
+        } elseif {$p(shape) eq ""} {
+            set det [expr {$p(vref) + $jump * (1.0 - exp(-($t - $p(tstep)) / $p(tau)))}]
+        } else {
+            set share [lindex $p(shape) end]
+            foreach {t0 s0} [lrange $p(shape) 0 end-2] {t1 s1} [lrange $p(shape) 2 end] {
+                set after [expr {$t - $p(tstep)}]
+                if {$after >= $t0 && $after < $t1} {
+                    set share [expr {$s0 + ($s1 - $s0) * ($after - $t0) / ($t1 - $t0)}]
+                    break
+                }
+            }
+            set det [expr {$p(vref) + $jump * $share}]
+        }
+        set det [expr {$det + $p(ripple) * cos(4 * $pi * $p(f) * $t)}]
+        if {$p(noibias)} {
+            puts $f [format "%.6e %.6e %.6e" $t $det $vref]
+        } else {
+            puts $f [format "%.6e %.6e %.6e %.6e" $t $det $vref $ibias]
+        }
+    }
+    close $f
+    return $path
+}
+
+proc loop_figure {path name} {
+    return [dict get [loop::figures [wave::read $path]] $name]
+}
+
+proc loop_script {folder} {
+    global env here
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $here .. meas loop.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    return [list $status $output]
 }
 
 proc detector_figure {path name} {
@@ -400,6 +464,68 @@ lassign [detector_script $folder] status output
 check "post script fails on a garbled file" {set status} 1
 check "garbled number is named" {string match "*is not a number*" $output} 1
 fails "a wake file in place of the detector file" {detector::figures [wave::read [file join $scratch ready.dat]] 1.2} "wave: no column d"
+
+# loop step: a first-order response with a 1 ns time constant stays
+# under its final value, and its 0.5 ns means reach 2% of it (4.4 mV of a
+# 20 mV step) from the window at 1.5 ns
+set path [loop_trace [file join $scratch loop_first.dat]]
+check "first-order step has no overshoot" {loop_figure $path overshoot_pct} 0.0 0.05
+check "first-order step of 10% of a 200 mV vref" {loop_figure $path step_mv} 20.0 0.05
+check "first-order step settles within 2% after 1.5 ns" {loop_figure $path settled_ns} 1.5 0.01
+check "detector held within 2% for the 4 ns before the step" {loop_figure $path settled_before_step_ns} 4.0 0.01
+check "step found where ibias has moved 5% of the way" {loop_figure $path step_ns} 12.005 0.001
+set path [loop_trace [file join $scratch loop_held3.dat] tsettle 3e-9]
+check "detector held within 2% for 3 ns" {loop_figure $path settled_before_step_ns} 3.0 0.01
+
+# overshoot held for 2 ns, so the half-nanosecond means keep all of it
+set path [loop_trace [file join $scratch loop_over30.dat] shape {0 0 1e-9 1.3 3e-9 1.3 5e-9 1.0}]
+check "30% overshoot" {loop_figure $path overshoot_pct} 30.0 1.0
+check "30% overshoot settles after 3.5 ns" {loop_figure $path settled_ns} 3.5 0.01
+set path [loop_trace [file join $scratch loop_peaks_30_10.dat] shape {0 0 0.5e-9 1.3 1.5e-9 1.3 2e-9 1.0 3e-9 1.0 3.5e-9 1.1 4.5e-9 1.1 5e-9 1.0}]
+check "30% then 10% overshoot reads the first" {loop_figure $path overshoot_pct} 30.0 1.0
+set path [loop_trace [file join $scratch loop_peaks_10_30.dat] shape {0 0 0.5e-9 1.1 1.5e-9 1.1 2e-9 1.0 3e-9 1.0 3.5e-9 1.3 4.5e-9 1.3 5e-9 1.0}]
+check "10% then 30% overshoot reads the second" {loop_figure $path overshoot_pct} 30.0 1.0
+set path [loop_trace [file join $scratch loop_down.dat] istep 0.9 shape {0 0 1e-9 1.3 3e-9 1.3 5e-9 1.0}]
+check "30% overshoot of a step down" {loop_figure $path overshoot_pct} 30.0 1.0
+check "step down is negative" {loop_figure $path step_mv} -20.0 0.05
+
+# refusals
+set path [loop_trace [file join $scratch loop_unsettled.dat] tsettle 0]
+fails "detector 5% off vref at the step" {loop_figure $path overshoot_pct} "the detector is \[45\].?% off vref 0.5 ns before the step*"
+set path [loop_trace [file join $scratch loop_short_hold.dat] tsettle 1.5e-9]
+fails "detector within 2% for only 1.5 ns" {loop_figure $path overshoot_pct} "*within 2% for only 1.5 ns of the 2 ns needed"
+set path [loop_trace [file join $scratch loop_late_start.dat] start 11e-9]
+fails "trace starting 1 ns before the step" {loop_figure $path overshoot_pct} "the trace holds only 1.0 ns*"
+set path [loop_trace [file join $scratch loop_wrong_sign.dat] shape {0 0 1e-9 -1.0}]
+fails "detector stepping against ibias" {loop_figure $path overshoot_pct} "the detector moves by -2?.?? mV, against the step of ibias"
+set path [loop_trace [file join $scratch loop_tiny.dat] shape {0 0 1e-9 0.04}]
+fails "detector step under 1 mV" {loop_figure $path overshoot_pct} "the detector steps by only 0.\[78\]?? mV, under 1 mV"
+set path [loop_trace [file join $scratch loop_still_moving.dat] shape {0 0 3e-9 0 8e-9 3.0}]
+fails "detector still moving at the end" {loop_figure $path overshoot_pct} "*still more than 2% off its final*"
+set path [loop_trace [file join $scratch loop_no_step.dat] istep 1.0]
+fails "ibias that never steps" {loop_figure $path overshoot_pct} "ibias does not step*"
+set path [loop_trace [file join $scratch loop_short_run.dat] stop 15e-9]
+fails "run ending 3 ns after the step" {loop_figure $path overshoot_pct} "*under the 4 ns that the final value needs"
+set path [loop_trace [file join $scratch loop_no_ibias.dat] noibias 1]
+fails "loop file with no ibias column" {loop_figure $path overshoot_pct} "wave: no column ibias"
+
+# loop post script
+set folder [file join $scratch loop_run]
+file mkdir $folder
+file copy -force [file join $scratch loop_over30.dat] [file join $folder loop.dat]
+lassign [loop_script $folder] status output
+check "loop post exits 0 on a settled step" {set status} 0
+check "loop post prints the overshoot" {printed $output overshoot_pct} 30.0 1.0
+check "loop post prints how long the detector held before the step" {printed $output settled_before_step_ns} 4.0 0.01
+file copy -force [file join $scratch loop_unsettled.dat] [file join $folder loop.dat]
+lassign [loop_script $folder] status output
+check "loop post fails on an unsettled detector" {list $status [string match "loop: the detector is \[45\].?% off vref*" $output]} {1 1}
+file copy -force [file join $here cases loop_garbled.dat] [file join $folder loop.dat]
+lassign [loop_script $folder] status output
+check "loop post fails on a garbled file" {list $status [string match "*is not a number*" $output]} {1 1}
+file delete [file join $folder loop.dat]
+lassign [loop_script $folder] status output
+check "loop post fails on a missing file" {list $status [string match "*no waveform file*" $output]} {1 1}
 
 puts "meas: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
