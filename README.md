@@ -102,10 +102,10 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
-| wake | transient of the whole macro from power-down, band 0, VTUNE 0.9 V, seeded noise, EN falling at the end | wake_ns, ready_ratio, phase_deg, vce_max_v, idd_ma, envelope, loop_error_pct | main_typical, main, wake_time, ready_early, vce_peak, idd_active |
-| lock | transient from power-down, band 3, VTUNE 0.2 V, unequal kick with core 3 anti-phase once the tails settle, 10 mismatch samples | phase_deg, amp_ratio, ready_ratio, tail_kick_ma_1 to _4, envelope, loop_error_pct | lock_phase, lock_start, lock_ready |
+| wake | transient of the whole macro from power-down, band 0, VTUNE 0.9 V, seeded noise, EN falling at the end; a final window in which the detector moves by more than 1% of Vref a nanosecond is refused | wake_ns, ready_ratio, phase_deg, vce_max_v, idd_ma, envelope, env_min_after_ready, tail_peak_ma, det_drift_pct_per_ns, loop_error_pct | main_typical, main, wake_time, ready_early, vce_peak, idd_active |
+| lock | transient from power-down to 23.5 ns, band 3, VTUNE 0.2 V, unequal kick with core 3 anti-phase once the tails settle, 10 mismatch samples; the detector drift is refused as in the wake | phase_deg, amp_ratio, ready_ratio, tail_kick_ma_1 to _4, envelope, env_min_after_ready, tail_peak_ma, det_drift_pct_per_ns, loop_error_pct | lock_phase, lock_start, lock_ready |
 | tune | AC of the powered-down macro per band, then eight transients (bands 0 to 3, VTUNE 0.2 and 0.9 V) | q_band_0 to _3, fmin_ghz, fmax_ghz, overlap_mhz, out_vpp | tune_low, tune_high, tune_overlap, out_swing |
-| loop | transient of the settled macro, IBIAS stepped by 10% | overshoot_pct | loop_stability |
+| loop | transient from power-down, band 0, IBIAS stepped by 10% at 30 ns, refused unless the detector held within 2% of Vref for the 2 ns before the step | overshoot_pct, settled_before_step_ns, step_mv, settled_ns | loop_stability |
 | pd | transient in power-down, clock running | idd_ua | pd_current |
 | bias | transient of the bias with cores, coil, detector and the real sequencer | start_ns, tail_max_ma_1 to _4 | bias_start |
 | mode | AC of the powered-down macro, in-phase drive at the four ports | mode1_ghz, spread_deg | mode_phase |
