@@ -114,7 +114,7 @@ crossings: seq
 	tclsh doc/record.tcl build/crossings build/crossings.log "Crossings" "make crossings" > build/crossings.rst && mv build/crossings.rst doc/ && exit $$status
 
 modes: seq
-	signoff sim runs/modes.toml en_drop vdd_step mode3 mode4 no_ibias no_clock -j $(JOBS) --out build/modes > build/modes.log 2>&1; status=$$?; cat build/modes.log; \
+	signoff sim runs/modes.toml en_drop en_rerun vdd_step mode3 mode4 no_ibias no_clock -j $(JOBS) --out build/modes > build/modes.log 2>&1; status=$$?; cat build/modes.log; \
 	tclsh doc/record.tcl build/modes build/modes.log "Mode changes" "make modes" > build/modes.rst && mv build/modes.rst doc/ && exit $$status
 
 clean:
