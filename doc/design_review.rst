@@ -7,7 +7,9 @@ run or test that covers it, and what of that has run so far. Figures of
 the plan's review (DR1 to DR11) are from schematic simulations of the first
 cut; those of the first cut's review (DR12 to DR20) are from the CI
 sign-off of commit 502150c, on the extracted core with the other blocks as
-schematics, unless the row names another run.
+schematics, unless the row names another run. The review of the corners
+and the model (DR22 to DR32) quotes runs outside CI on the extracted core
+of the revision that added these rows, named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +170,7 @@ cut's sign-off on the schematic.
        the detector ramp trips at 0.86 to 0.89 of the final amplitude.
      - det - dref against Vref (loop_error_pct) and the trip ratio printed
        by the wake and lock benches; rows ready_early and lock_ready
-     - In the sign-off of CI: at typical det - dref lies within 2.1% of Vref and READY rises at 1.29 of the final amplitude, after the start-up overshoot, so the 0.80 to 0.95 window is not met. At slow, -40 C the loop limit-cycles (error -25%) and READY falls again; at slow, 125 C in band 3 the detector stays at 137 mV against 214 mV.
+     - In the sign-off of CI: at typical det - dref lies within 2.1% of Vref and READY rises at 1.29 of the final amplitude, after the start-up overshoot, so the 0.80 to 0.95 window is not met. At slow, -40 C the loop limit-cycles (error -25%) and READY falls again; at slow, 125 C in band 3 the detector stays at 137 mV against 214 mV. The typical wake outside CI on the revision that added DR22 to DR32 reads the same (READY at 1.30 of the final amplitude) and is now refused, because its detector still falls 3.0% of Vref a nanosecond in the final window.
    * - DR13
      - The start-up maximum came from a saturated replica: 4.3 mA at slow,
        -40 C against 12.7 mA at fast, 125 C.
@@ -182,7 +184,7 @@ cut's sign-off on the schematic.
      - the start-up maximum of each tail printed by the bias bench; the
        start margin of the drawn core (row core_start); lock rows;
        vce_peak
-     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical, and core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met, and in the lock bench at slow, 125 C the tails stay clamped near 5.6 mA below the regulated amplitude. Under mismatch the tail current at the kick spread from 3.6 to 5.0 mA at slow, -40 C.
+     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical, and core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met, and in the lock bench at slow, 125 C the tails stay clamped near 5.6 mA below the regulated amplitude. Under mismatch the tail current at the kick spread from 3.6 to 5.0 mA at slow, -40 C. The typical wake outside CI on the revision that added DR22 to DR32 reads 5.51 mA a tail at the envelope peak.
    * - DR14
      - A fixed start-up current held until charge falls overshot cold and
        hot, and the loop was too slow to catch the envelope.
@@ -197,7 +199,7 @@ cut's sign-off on the schematic.
      - the peak-over-final envelope printed by the wake and lock benches;
        wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
        1.08 V, 125 C, band 3
-     - Envelope 1.46 at typical. A 6.1 mA maximum stopped ngspice in the overshoot at every corner and was lowered to 4.4 mA; at fast, 125 C ngspice still stops at 19.5 ns, and at fast, -40 C READY falls again at 13.5 ns.
+     - Envelope 1.46 at typical. A 6.1 mA maximum stopped ngspice in the overshoot at every corner and was lowered to 4.4 mA; at fast, 125 C ngspice still stops at 19.5 ns, and at fast, -40 C READY falls again at 13.5 ns. Outside CI on the revision that added DR22 to DR32: envelope 1.454 at typical, and at fast, -40 C READY falls again at 14.1 ns.
    * - DR15
      - The bias lines rebuilt from their rails at every enable, 9.7 ns at
        slow, -40 C against 5 ns.
@@ -289,3 +291,121 @@ cut's sign-off on the schematic.
        typical, 200 MHz at slow and -17 MHz at fast, where the tune bench
        read 86 MHz; see "Tune bench away from the regulated amplitude" in
        the design failures.
+   * - DR22
+     - A single start-up maximum cannot be both at least 1.3 times the
+       largest regulated current and bound the envelope: the regulated
+       current runs from about 3 mA (typical, band 0) to 7.8 mA (slow,
+       125 C, band 3). The built 4.4 mA left band 3 at slow, 125 C at
+       0.42 V differential with READY never rising.
+     - blocking
+     - Not built. The two-loop bias of "Amplitude control as two cascaded
+       loops" in the design failures regulated band 3 at slow, 125 C (READY
+       at about 14 ns) but limit-cycled in band 0, so the landed bias stays.
+     - lock rows at slow, 125 C; tail current at the envelope peak
+       (tail_peak_ma) and peak over final (envelope) printed by the wake
+       and lock benches
+     - Figures are printed from this revision on. Lock at slow, 125 C is
+       unchanged and listed in signoff/pending.
+   * - DR23
+     - At fast, -40 C the loop pulled a 2.18 times envelope down to 0.68 of
+       its final value, and READY rose at 10.8 ns and fell at 14.2 ns.
+     - blocking
+     - Not built. The wake and lock benches now print the lowest envelope
+       after READY first rises (env_min_after_ready) and the number of
+       READY rises.
+     - wake at fast, -40 C; loop_stability
+     - Wake at fast, -40 C outside CI on this revision: READY falls again
+       at 14.1 ns, so the run is refused.
+   * - DR24
+     - The wake at fast, 1.32 V, 125 C stopped with "timestep too small" at
+       11.4 ns under the project's options.
+     - major
+     - abstol=1e-10 in the [spice] options of every configuration, after a
+       typical wake and lock agreed within 0.3% before and after it (design
+       failures, "Absolute current tolerance against the typical
+       figures").
+     - main, wake_time, ready_early, vce_peak at fast
+     - The typical pairs ran outside CI; the fast corner runs first in the
+       CI of this revision.
+   * - DR25
+     - At ff, -40 C the powered-down operating point failed, so the wake's
+       .noise and the tune bench's powered-down AC runs gave nothing.
+     - major
+     - A 100 GOhm shunt (rshunt=1e11) is set only around the wake's .noise
+       and the tune bench's powered-down AC runs; the reset before each
+       transient restores the project's options.
+     - tune rows, out_swing and vce_peak at fast, -40 C
+     - Outside CI: the wake's noise at fast, -40 C now computes (47.3 uV)
+       and noise and tank Q at the other corners are unchanged to the
+       printed digits.
+   * - DR26
+     - A supply step from 1.2 to 1.08 V in RUN collapsed the amplitude and
+       READY fell: the string dipped, the fast sink pulled the gate line
+       down 62 mV, and the 5 uA integrator had not restored it 8 ns later.
+     - major
+     - Not built. An inner loop that holds the tail current through the
+       step is the structure of the two-loop attempt, which did not reach
+       a stable amplitude loop.
+     - make modes (vdd_step)
+     - The Mode changes record was not run again on this revision.
+   * - DR27
+     - The loop bench stepped IBIAS while the detector was still 22 to
+       45 mV off, so overshoot_pct read -100.
+     - major
+     - The loop post (meas/loop.tcl) refuses a step unless the detector held
+       within 2% of Vref for the 2 ns before it, prints how long it held
+       (settled_before_step_ns), and has a test of an unsettled trace that
+       must fail.
+     - loop_stability at every corner
+     - Outside CI on this revision the step is refused at typical, slow and
+       fast (detector 13.5%, 13.5% and 5.3% under Vref at 30 ns).
+   * - DR28
+     - With a bias that regulates band 3 at slow, 125 C, buf_en rose at
+       21.1 ns, after the lock bench's window had opened.
+     - minor
+     - The lock bench runs to 23.5 ns, so its window opens a nanosecond
+       after such a buf_en; the measurement refuses a later one.
+     - lock rows at slow, 125 C
+     - In the CI of this revision.
+   * - DR29
+     - At 7.8 mA a core the two-emitter npn13G2 runs past its
+       high-injection knee (ikf 4.5 mA at Nx = 2).
+     - major
+     - Not built: the core is unchanged, and the core bench does not yet
+       print the peak current an emitter.
+     - core bench at slow, 125 C, band 3
+     - Not run.
+   * - DR30
+     - The replica set the start-up maximum at DC, while the swing lifts the
+       common emitter, so the tails carry more in oscillation than the
+       replica says.
+     - major
+     - The wake and lock benches print the tail current at the envelope
+       peak (tail_peak_ma). In the two-loop attempt a cascoded master
+       whose drain follows the tails' averaged drain held it within 6 mV;
+       it is not built.
+     - tail current at the kick and at the envelope peak
+     - Typical wake outside CI on this revision: 5.51 mA at the envelope
+       peak.
+   * - DR31
+     - With the trip at 9/12 of Vref READY falls between 0.86 and 0.91 of
+       the final amplitude, while the detector law puts its static trip at
+       about 0.78 at -40 C.
+     - major
+     - Not built: the detector bench still ramps at its present rate, so
+       the static trip has no figure.
+     - trip_ratio on a slow ramp; READY rises once in every wake and lock
+       run (ready_rises)
+     - ready_rises is printed from this revision on.
+   * - DR32
+     - The integrator moves the 4.5 pF gate line at about 1 mV/ns, so the
+       loop takes tens of nanoseconds to settle, and the wake's final
+       window read a moving amplitude.
+     - blocking
+     - The wake and lock measurements refuse a final window in which the
+       detector moves by more than 1% of Vref a nanosecond, with a test
+       that must fail. The loop itself is unchanged.
+     - wake, lock and loop benches; en_rerun in make modes
+     - Outside CI on this revision: the typical wake is refused (3.0% of
+       Vref a nanosecond), so main_typical and idd_active lose their
+       figures; lock at slow, -40 C passes (0.20% a nanosecond).

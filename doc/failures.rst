@@ -699,3 +699,77 @@ out, detector 31.6% under Vref at 25 to 26 ns, and the post refused the
 run because READY falls again at 14.1 ns (design review, DR23). The tune
 bench was not run whole at that corner. The cause of the NaN was not
 found, so a change of the circuit can move the accident to another point.
+
+Amplitude control as two cascaded loops
+---------------------------------------
+
+Seen in twelve variants of a rebuilt tutqo_bias, each run outside CI on a
+scratch copy of this revision with the extracted core and the other blocks
+as schematics. The deck was the wake deck with its band code and tuning
+voltage set per run (band 0 at 0.9 V, band 3 at 0.2 V) and the bias nodes
+saved, at typical 27 C, slow -40 C, slow 125 C and fast -40 C and 125 C.
+None of the variants beat the landed bias on the rows that it meets, so
+the landed bias stays and the rows of the amplitude loop stay in
+signoff/pending.
+
+The structure tried: a mirror master at an eighth of a tail drives the
+tail gate line (0.4 to 1.3 mA, so the line settles within about 0.4 ns),
+cascoded so that its drain sits at the tails' averaged drain voltage. The
+cascode's gate comes from a replica cascode whose source is tied to the
+four tails' drains through 50 Ohm. The master's reference is a steering
+pair that passes a band-switched maximum (64 times 92 to 167 uA for band
+codes 0 to 3) above a 5 uA floor, driven by an integrating error amplifier
+on det against vset. A limit from det over vhi (14/12 of Vref) pulls the
+gate line or the integrator down.
+
+What the runs showed, in order:
+
+- PMOS input pairs on det, vset and vhi starve at typical and fast. With
+  det 0.23 V above vhi at typical, the limit pair's common source sat
+  0.06 V under VDD, so neither the limit nor the integrator acted and the
+  tails ran at 13 to 14 mA with 2.5 V differential on the cores. NMOS
+  pairs beside them cover typical and fast, but at slow, -40 C, 1.08 V
+  vset sits near 0.5 V, where both pairs lack headroom. NMOS level
+  shifters one Vgs down cover typical and fast, but at slow, -40 C the
+  shifted det drops to its sink's floor once det - dref falls under about
+  0.15 V, and the integrator loses its sign (det 27% under Vref at 25 ns
+  and still falling).
+- A precharge of the integrator node through the 10 uA steering reference
+  took about 35 ns. A steering reference hung from VDD, with the integrator
+  capacitor on VDD and the node at VDD in power-down, removes the
+  precharge and leaves 0.25 to 0.35 V to travel at start-up.
+- The replica cascode at a thirty-second of the master's current charged
+  the 0.8 pF gate of a 240 um cascode at about 17 mV/ns. For the first
+  20 ns the master ran at 10 mV of drain against 80 to 220 mV on the tails,
+  which then carried two to three times the intended current. A replica
+  at an eighth of the current and a 60 um x 0.13 um cascode hold the
+  master's drain within 6 mV of the tails' average, and the tails then
+  carry 5.4 to 7.7 mA at the maximum.
+- With the master tracking, slow, 125 C, band 3 regulates: det within 3
+  to 6% of Vref, READY at about 14 ns, tails at 7.4 to 7.7 mA. The
+  maximum there was only 1.02 times the regulated current, because the
+  steering device ran short of drain voltage with its gate near VDD.
+- In band 0 at typical and at slow, -40 C the envelope is limited by
+  saturation at the maximum: det stays near 1.6 Vref while the tails fall
+  from 6 to 4.3 mA, then the amplitude collapses between 4.3 and 1.9 mA.
+  A limit into the integrator wound it down until the oscillation died
+  (typical: 0.9 V to 0.02 V between 13 and 19 ns, restart at 21 ns). A
+  limit on the gate line alone limit-cycled with a period of about 14 ns.
+  A slower integrator with a clamp near its start-up level removed the
+  collapse at slow, -40 C, but the level-shifter fault above made it
+  drift, and slow, 125 C, band 3 drifted 7.5% under Vref by 25 ns.
+
+Cause: three faults of the amplitude loop's parts, each shown above. The
+error amplifier and the limit need an input stage that works on det and
+vset from 0.35 V (slow, -40 C) to 1.0 V (fast, 125 C) under a 1.08 to
+1.32 V supply. The steering device needs its drain voltage at every
+corner. The loop itself acts on an envelope that is flat against current
+above the regulated point and steep just below it, so its gain changes by
+an order of magnitude between start-up and regulation.
+
+Not fixed. What carries over to the next attempt: the cascoded master at
+an eighth of a tail with a replica cascode at an eighth of its current,
+which makes the tails follow their reference within the runs above; and a
+loop whose error amplifier sees det and vset through a stage that covers
+the whole range, with a start-up maximum set from the band code and the
+temperature so that the envelope never enters the saturated region.

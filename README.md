@@ -135,7 +135,7 @@ Runs too long for CI are make targets whose records, failures included, are comm
 
 ## Operation
 
-EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. Fast charge drives the tail gate line to the start-up maximum, which a replica of one core half sets at about 6.1 mA a tail at every corner, and it ends as soon as the detector first sees half of Vref or when charge falls. An integrating amplitude loop then holds the detector output one Vref (about 0.2 V) above its matched reference, and the comparator trips at nine twelfths of Vref. Once READY is synchronized, the sequencer enables the buffer.
+EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock and holds charge high for three cycles after that. Fast charge drives the tail gate line to the start-up maximum, which a replica of one core half clamps at about 4.4 mA a tail at DC (4.1 to 4.6 mA across the corners in the bias bench, more in oscillation, since the swing lifts the common emitter), and it ends as soon as the detector first sees seven twelfths of Vref or when charge falls. A 5 uA integrator then moves the tail gate line until the detector output sits one Vref (about 0.2 V) above its matched reference, a one-sided sink pulls the line down while the detector is two units over vset, and the comparator trips at nine twelfths of Vref. The tail gate line moves at about 1 mV/ns under the integrator, so the loop takes tens of nanoseconds to settle and rings after a disturbance; the amplitude control as two cascaded loops that the design review asks for (DR22 to DR32) is not built, and the attempts are in doc/failures.rst. Once READY is synchronized, the sequencer enables the buffer.
 
 ## Use
 
