@@ -53,6 +53,10 @@ op
 let tail = (i(va1) + i(va2) + i(va3) + i(va4))/4
 let tail_ma = tail*1e3
 echo "start_tail_ma = $&tail_ma"
+* at the swing's peak one device of a pair takes the whole tail on its two
+* emitters; the model is characterised to 3 ma an emitter
+let emitter_peak_ma = tail_ma/2
+echo "emitter_peak_ma = $&emitter_peak_ma"
 ac lin 561 12e9 26e9
 let y = 1/(v(c1p) - v(c1n))
 let g = real(y)

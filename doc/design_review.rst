@@ -371,10 +371,14 @@ cut's sign-off on the schematic.
      - At 7.8 mA a core the two-emitter npn13G2 runs past its
        high-injection knee (ikf 4.5 mA at Nx = 2).
      - major
-     - Not built: the core is unchanged, and the core bench does not yet
-       print the peak current an emitter.
+     - Not built: the core is unchanged. The core bench prints the peak
+       current an emitter (emitter_peak_ma), half a tail's current, since
+       at the swing's peak one device takes the whole tail on its two
+       emitters.
      - core bench at slow, 125 C, band 3
-     - Not run.
+     - Outside CI on this revision: 2.0 mA an emitter at the 4.0 mA DC
+       start-up maximum at slow, 125 C. At the 7.8 mA that band 3 needs
+       there it would be 3.9 mA, past the 3 mA of the model's range.
    * - DR30
      - The replica set the start-up maximum at DC, while the swing lifts the
        common emitter, so the tails carry more in oscillation than the

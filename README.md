@@ -113,7 +113,7 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 | pn | .noise of a core transistor and the tank Q | pn_1mhz_dbchz (estimate) | phase_noise (stretch) |
 | detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, then a slow ramp through it | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv | trip_ratio |
 | seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
-| core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma | core_start |
+| core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma, emitter_peak_ma | core_start |
 | model | command: AC of one collector node (C-V) and of the powered-down tank per band, the detector on a tone ramp, three band-1 start-up transients (VTUNE 0.2, 0.55, 0.9 V), then the Verilog-A model from power-down | model_ghz_*, transistor_ghz_*, freq_err_pct, amplitude_v, growth_per_ns, wake_model_ns, wake_transistor_ns | model_freq |
 | curves | command: the same C-V, tank and detector runs, then the model's DC sweep of VTUNE in each band | fmin_ghz, fmax_ghz, overlap_mhz, kvco_max_mhz_per_v, amplitude_v | model_low, model_high, model_overlap |
 | flow | command: the sequencer through the kit's OpenROAD flow at the slow and fast Liberty corners, 5% derate, 500 MHz | slack_slow_ns, slack_fast_ns, route_violations | flow_slack_slow, flow_slack_fast, flow_route |
