@@ -186,7 +186,7 @@ sequencer" is the OpenROAD flow.
 
 .. characteristics: begin, written by doc/datasheet.py
 
-.. list-table:: Configuration tutqo, sign-off run of 572e5d3, verdict OPEN
+.. list-table:: Configuration tutqo, sign-off run of 22285a6, verdict OPEN
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -201,13 +201,13 @@ sequencer" is the OpenROAD flow.
      - Status
    * - main_typical
      - largest phase difference between cores after wake-up, whole macro
-     - 0.0007832 (typical, 27 C)
-     - 0.0007832 (typical, 27 C)
-     - 0.0007832 (typical, 27 C)
+     - not reported
+     - not reported
+     - not reported
      - deg
      - at most 10
      - extracted core, schematic rest
-     - met
+     - no value
    * - main
      - largest phase difference between cores after wake-up, whole macro
      - not reported
@@ -318,13 +318,13 @@ sequencer" is the OpenROAD flow.
      - met
    * - idd_active
      - supply current with the buffer on
-     - 20.98 (typical, 27 C)
-     - 20.98 (typical, 27 C)
-     - 20.98 (typical, 27 C)
+     - not reported
+     - not reported
+     - not reported
      - mA
      - at most 32
      - extracted core, schematic rest
-     - met
+     - no value
    * - bias_start
      - enable to every tail current within 5% of its final value
      - 3.123 (typical, 27 C)
@@ -342,12 +342,12 @@ sequencer" is the OpenROAD flow.
      - %
      - at most 20
      - extracted core, schematic rest
-     - missed
+     - no value
    * - model_freq
      - model frequency against the transistors, worst of three tuning points
-     - 0.01746 (typical, 27 C)
-     - 0.01746 (typical, 27 C)
-     - 0.219 (fast, 125 C)
+     - 0.01575 (typical, 27 C)
+     - 0.01575 (typical, 27 C)
+     - 0.2238 (fast, 125 C)
      - %
      - at most 0.5
      - Verilog-A model and schematic
@@ -473,7 +473,7 @@ sequencer" is the OpenROAD flow.
      - tone amplitude where READY rises over the amplitude where det - dref reaches Vref, rising ramp
      - 0.8598 (fast, -40 C)
      - --
-     - 0.8848 (slow, 125 C)
+     - 0.8847 (slow, 125 C)
      -
      - at least 0.8, at most 0.95
      - detector, comparator and bias
@@ -499,8 +499,8 @@ sequencer" is the OpenROAD flow.
    * - model_overlap
      - smallest overlap of adjacent coarse bands in the model
      - -17.14 (fast, 125 C)
-     - 203.2 (typical, 27 C)
-     - 203.2 (typical, 27 C)
+     - 202.8 (typical, 27 C)
+     - 202.8 (typical, 27 C)
      - MHz
      - at least 0
      - Verilog-A model
@@ -508,20 +508,22 @@ sequencer" is the OpenROAD flow.
 
 Rows of tutqo that lack figures in this run, with the reason that the run gives:
 
-- main: 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- tune_low: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- tune_high: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- tune_overlap: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- lock_phase: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
-- lock_start: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
-- lock_ready: 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9
-- wake_time: 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- ready_early: 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- out_swing: 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- vce_peak: 2 of 3 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe...
-- loop_stability: overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin...
+- main_typical: 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
+- main: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
+- tune_low: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
+- tune_high: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
+- tune_overlap: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
+- lock_phase: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
+- lock_start: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
+- lock_ready: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
+- wake_time: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
+- ready_early: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
+- out_swing: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
+- vce_peak: 3 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.408046610504196e-8 before the end of th...
+- idd_active: 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
+- loop_stability: 3 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is -13.5% off vref 0.5 ns before the step at 30.00 ns, so it ...
 
-.. list-table:: Configuration tutqo_core, sign-off run of 572e5d3, verdict PASS
+.. list-table:: Configuration tutqo_core, sign-off run of 22285a6, verdict PASS
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -750,7 +752,7 @@ in place of the estimated collector and emitter wire loads of the schematic.
 
 .. checks: begin, written by doc/datasheet.py
 
-.. list-table:: Layout checks and planted faults, sign-off run of 572e5d3
+.. list-table:: Layout checks and planted faults, sign-off run of 22285a6
    :header-rows: 1
    :widths: 8 22 60 8
 
@@ -811,21 +813,27 @@ with the reason for the miss.
    * - Row
      - Limit
      - Best figure and reason
+   * - idd_active
+     - at most 32 mA
+     - for the reason of main_typical the typical wake gives no figure in the clean-clone CI run of 22285a6; it read 20.98 mA in the CI run of 572e5d3
+   * - main_typical
+     - at most 10 deg
+     - no figure: in the clean-clone CI run of 22285a6 the typical wake stops with "timestep too small" in a core npn13G2 at 7.7 ns, since the bias netlist lost a duplicate instance name that had made ngspice simulate one switch at another's size (design failures, "Duplicate instance name in the bias"); with the old netlist the same wake ran through outside CI but is refused, its detector falling 3.0% of Vref a nanosecond in the final window (design review DR32); the amplitude loop that settles in time is not built (design failures, "Amplitude control as two cascaded loops")
    * - main
      - at most 10 deg
-     - unmet at fast only: in the CI runs of 2aa7fc6 and 572e5d3 ngspice stops with "timestep too small" in a saturated core npn13G2 at 11.4 ns at fast, 125 C; typical gives 0.00078 deg and slow, -40 C (with the READY tap at 9/12) met in a run outside CI at 0.00037 deg, wake 9.96 ns, loop error -25.9%
+     - no figure at typical for the reason of main_typical, and at fast, 125 C the run now gets through (abstol, design review DR24) but is refused, its detector moving 1.12% of Vref a nanosecond in the final window; at slow, -40 C it reads 0.00029 deg, wake 9.96 ns, with the loop 26% under Vref (in the clean-clone CI run of 22285a6)
    * - wake_time
      - at most 20 ns
-     - unmet at fast only, for the reason of main; typical 9.68 ns
+     - for the reason of main; slow, -40 C reads 9.96 ns in the clean-clone CI run of 22285a6
    * - ready_early
      - at least 0.7
-     - unmet at fast only, for the reason of main; typical 1.31
+     - for the reason of main; slow, -40 C reads 2.32, because the loop has taken the amplitude 26% under Vref by the final window (in the clean-clone CI run of 22285a6)
    * - vce_peak
      - at most 1.5 V
-     - no figure at fast, -40 C (READY falls again at 13.5 ns, so the run is refused) and at 125 C (ngspice stops at 19.5 ns); the peak there was 1.33 V before the run ended, and fast, 27 C gives 1.33 V
+     - no figure at fast at any temperature in the clean-clone CI run of 22285a6: READY falls again at 14.1 ns at -40 C (DR23), and the detector moves 1.12% (125 C) and 2.46% (27 C) of Vref a nanosecond in the final window; the decks printed a peak VCE of 1.33 V at all three temperatures
    * - tune_low
      - at most 18.8 GHz
-     - in the CI runs of 2aa7fc6 and 572e5d3 the fast, -40 C tune run stops in its operating point (npn13G2 self-heating returns NaN); in the CI run of 572e5d3 the other five points give 17.06 to 18.33 GHz, though read away from the regulated amplitude (design review DR21)
+     - at fast, -40 C the tune run now gets through its powered-down AC runs (design review DR25) but its post refuses a point whose core amplitude still grows (d1 0.212 V then 0.230 V) in the clean-clone CI run of 22285a6; the other five points gave 17.06 to 18.33 GHz in the CI run of 572e5d3, though read away from the regulated amplitude (design review DR21)
    * - tune_high
      - at least 19.45 GHz
      - for the reason of tune_low; the lowest of the other five is 19.477 GHz at slow, 125 C
@@ -837,19 +845,19 @@ with the reason for the miss.
      - for the reason of tune_low; the smallest of the other five is 0.342 V at slow, 125 C
    * - lock_phase
      - at most 10 deg
-     - unmet at slow, 125 C: in band 3 the tails stay clamped at the start-up maximum (about 5.6 mA) and the amplitude stops at 0.42 V differential with the detector at 137 mV against a Vref of 214 mV, so READY never rises in any of the 10 samples; at slow, -40 C all 10 samples lock within 0.39 deg in the CI run of 572e5d3
+     - unmet at slow, 125 C: in band 3 the tails stay clamped at the start-up maximum and the amplitude stops at 0.42 V differential with the detector at 137 mV against a Vref of 214 mV, so READY never rises (CI run of 572e5d3, unchanged in the clean-clone CI run of 22285a6); at slow, -40 C 9 of 10 samples pass and sample 4 is refused, its detector moving 1.09% of Vref a nanosecond in the final window; the bias that regulated band 3 at 125 C in runs outside CI limit-cycled in band 0 and is not built (design failures, "Amplitude control as two cascaded loops")
    * - lock_start
      - at least 0.8
-     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest amplitude ratio is 0.996
+     - for the reason of lock_phase
    * - lock_ready
      - at least 0.7
-     - unmet at slow, 125 C for the reason of lock_phase; at slow, -40 C the smallest ready ratio is 0.995 (CI run of 572e5d3)
+     - for the reason of lock_phase
    * - bias_start
      - at most 5 ns
-     - 6.14 ns at slow, -40 C against 5 ns: the start-up maximum creeps by about 10% over 5 ns while the replica's sense loop settles; typical 3.12 ns and fast 4.86 ns are met
+     - 6.16 ns at slow, -40 C against 5 ns in the clean-clone CI run of 22285a6: the start-up maximum creeps by about 10% over 5 ns while the replica's sense loop settles; typical 3.12 ns and fast 4.86 ns are met
    * - loop_stability
      - at most 20 %
-     - no meaningful figure: the amplitude loop has not settled when IBIAS steps at 24 ns (det falls by 22 to 45 mV after the step), so overshoot_pct reads -100 at every corner
+     - no figure at any corner in the clean-clone CI run of 22285a6: the loop post refuses the IBIAS step at 30 ns because the detector has not held within 2% of Vref for 2 ns before it (13.5% under Vref at typical), since the landed loop rings with a period of about 25 ns (design review DR27, DR32)
    * - model_overlap
      - at least 0 MHz
      - unmet at fast only: the model puts the overlaps of adjacent bands at -14 to -17 MHz (worst bands 0 and 1) at the amplitude where the detector reaches its reference (typical 203 MHz, slow 200 MHz); against the band-1 transistor runs of the model bench the model reads 0.21% high at 0.2 V and 0.10% high at 0.9 V at fast, which alone moves the overlap by about +21 MHz, so the sign is within the model's error; the tune bench reads +86 MHz there but away from the regulated amplitude (design review DR21)
@@ -861,10 +869,10 @@ with the reason for the miss.
    * - Part
      - State
    * - lock_sweep
-     - make lock-sweep ran (Lock sweep record): at slow, -40 C 49 of 50 samples locked (post figures: phase at most 0.445 deg, amplitude ratio at least 0.994, ready ratio at least 0.972) and one was refused because its tail still moved at the kick, so signoff gives the rows no figure; at slow, 125 C no sample raised READY, for the reason of lock_phase
+     - make lock-sweep ran (Lock sweep record): at slow, -40 C 49 of 50 samples locked (post figures: phase at most 0.445 deg, amplitude ratio at least 0.994, ready ratio at least 0.972) and one was refused because its tail still moved at the kick, so signoff gives the rows no figure; at slow, 125 C no sample raised READY, for the reason of lock_phase; not run again on this revision, whose bias is unchanged but whose wake and lock measurements now refuse a moving detector
    * - crossings
-     - make crossings ran (Crossings record): bias_start 6.16 ns at slow and cold, the tune bench unsettled at fast with slow passives, and ngspice stopped in a saturated core npn13G2 at 13.8 ns in the wake at fast and hot at low supply; trip_ratio 0.854 to 0.891 and core_start at least 1.73 are met there
+     - make crossings ran (Crossings record): bias_start 6.16 ns at slow and cold, the tune bench unsettled at fast with slow passives, and ngspice stopped in a saturated core npn13G2 at 13.8 ns in the wake at fast and hot at low supply; trip_ratio 0.854 to 0.891 and core_start at least 1.73 are met there; not run again on this revision, whose bias is unchanged but whose wake and lock measurements now refuse a moving detector
    * - mode_changes
-     - make modes ran (Mode changes record): the amplitude collapses from 0.64 to 0.13 V within 2 ns of the supply step from 1.2 to 1.08 V in RUN and READY falls at 20.6 ns, because the base line follows VDD and the slow loop cannot restore the tail current; the slow mode-3 start raises READY too late for its window, and the slow run without IBIAS stops in its operating point
+     - make modes ran on the revision before this one (Mode changes record): the amplitude collapses from 0.64 to 0.13 V within 2 ns of the supply step from 1.2 to 1.08 V in RUN and READY falls at 20.6 ns (DR26); the record was not run again on this revision, whose new en_rerun case (EN dropped for 5 ns in RUN) ran alone outside CI at typical: READY once, 9.68 ns after the second rise, loop error -6.4% and detector drift 3.4% of Vref a nanosecond
 
 .. pending: end

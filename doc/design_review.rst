@@ -412,4 +412,6 @@ cut's sign-off on the schematic.
      - wake, lock and loop benches; en_rerun in make modes
      - Outside CI on this revision: the typical wake is refused (3.0% of
        Vref a nanosecond), so main_typical and idd_active lose their
-       figures; lock at slow, -40 C passes (0.20% a nanosecond).
+       figures. In the CI run of 22285a6 the fast wakes are refused (1.12%
+       and 2.46% a nanosecond) and one of ten lock samples at slow, -40 C
+       (1.09%).

@@ -773,3 +773,27 @@ which makes the tails follow their reference within the runs above; and a
 loop whose error amplifier sees det and vset through a stage that covers
 the whole range, with a start-up maximum set from the band code and the
 temperature so that the envelope never enters the saturated region.
+
+Duplicate instance name in the bias
+-----------------------------------
+
+Seen while size reasons were added to the bias block: two devices were
+both named xfci, the 16 um x 0.5 um sink of the replica's follower and the
+4 um x 0.13 um switch that holds the integrator off the tail gate line
+during fast charge. ngspice ran the netlist without a word, while a plain
+deck with two like devices of one name stops with "device already exists".
+With the switch renamed xfhi, the typical wake of the clean-clone CI run of
+22285a6 stops with "timestep too small" in a core npn13G2 at 7.7 ns; runs
+outside CI on the same tree stop at the same point, and with the old name
+put back the wake ran past that point (that run was stopped there and not
+finished).
+
+Cause: the two instances shared one name in ngspice's parameter scope, so
+ngspice simulated at least one of them at a size other than the one
+written. The landed figures therefore came from a bias that differs from
+its netlist in one device, and the loop's start-up, which is close to a
+stall in the saturated cores, depends on it.
+
+Not fixed. The netlist now states each device once, as written, and the
+rows of the typical wake stay in signoff/pending; the stall is part of
+the amplitude loop's start-up that the two-loop attempt addresses.

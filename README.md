@@ -30,30 +30,30 @@ The four cores' active devices and varactors are drawn, checked and extracted, a
 
 ## Results
 
-The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from the CI run of commit 572e5d3, which took 31 minutes 34 seconds on eight cores, over the 30-minute aim (see the design review, DR19). A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
+The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from a clean-clone run of .ci/run on commit 22285a6, which took 40 minutes 4 seconds on eight cores, over the 30-minute aim (see the design review, DR19); its slowest run was the tune bench at fast, -40 C, which now gets through its operating point and takes about 37 minutes. A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
 
 <!-- results: begin -->
 Configuration tutqo (models), verdict OPEN.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| main_typical | at most 10 deg | 0.00078318 deg (at most 10) at typical | extracted core, schematic rest | pass |
-| main | at most 10 deg | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| tune_low | at most 18.8 GHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
-| tune_high | at least 19.45 GHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
-| tune_overlap | at least 0 MHz | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
-| lock_phase | at most 10 deg | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9 | extracted core, schematic rest | error |
-| lock_start | at least 0.8 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9 | extracted core, schematic rest | error |
-| lock_ready | at least 0.7 | 10 of 20 runs gave no value: at slow temp=125 sample 1, the post of bench lock exited with 1: lock: wave: no rise crossing of 0.54 after 1.4286958611155046e-9 | extracted core, schematic rest | error |
-| wake_time | at most 20 ns | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| ready_early | at least 0.7 | 1 of 3 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.1415e-08, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| out_swing | at least 0.3 V | 1 of 6 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
-| vce_peak | at most 1.5 V | 2 of 3 runs gave no value: at fast temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated succe... | extracted core, schematic rest | error |
-| pd_current | at most 10 uA | 8.58089 uA (at most 10) at fast | extracted core, schematic rest | pass |
-| idd_active | at most 32 mA | 20.9765 mA (at most 32) at typical | extracted core, schematic rest | pass |
+| main_typical | at most 10 deg | 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| main | at most 10 deg | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| tune_low | at most 18.8 GHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
+| tune_high | at least 19.45 GHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
+| tune_overlap | at least 0 MHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
+| lock_phase | at most 10 deg | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| lock_start | at least 0.8 | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| lock_ready | at least 0.7 | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| wake_time | at most 20 ns | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| ready_early | at least 0.7 | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
+| out_swing | at least 0.3 V | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
+| vce_peak | at most 1.5 V | 3 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.408046610504196e-8 before the end of th... | extracted core, schematic rest | error |
+| pd_current | at most 10 uA | 8.5809 uA (at most 10) at fast | extracted core, schematic rest | pass |
+| idd_active | at most 32 mA | 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
 | bias_start | at most 5 ns | 6.16234 ns (at most 5) at slow; 3 values from 3.1231 to 6.1623, 1 outside | extracted core, schematic rest | fail |
-| loop_stability | at most 20 % | overshoot_pct is -100, at most 20 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_prin... | extracted core, schematic rest | fail |
-| model_freq | at most 0.5 % | 0.219 % (at most 0.5) at fast; 3 values from 0.01746 to 0.219 | Verilog-A model and schematic | pass |
+| loop_stability | at most 20 % | 3 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is -13.5% off vref 0.5 ns before the step at 30.00 ns, so it ... | extracted core, schematic rest | error |
+| model_freq | at most 0.5 % | 0.2238 % (at most 0.5) at fast; 3 values from 0.01575 to 0.2238 | Verilog-A model and schematic | pass |
 | seq_bench | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
 | seq_reset | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
 | flow_slack_slow | at least 0 ns | 0.2814 ns (at least 0) at typical | routed sequencer | pass |
@@ -67,10 +67,10 @@ Configuration tutqo (models), verdict OPEN.
 | coil_l4 | at least 158.8 pH, at most 165.2 pH | 162.03 pH (at least 158.8, at most 165.2) at typical | coil model | pass |
 | coil_q4 | at least 6.45, at most 6.71 | 6.58076 (at least 6.45, at most 6.71) at typical | coil model | pass |
 | mode_phase | at most 10 deg | 6.38405e-06 deg (at most 10) at typical | extracted core, schematic rest | pass |
-| trip_ratio | at least 0.8, at most 0.95 | 0.859837 (at least 0.8, at most 0.95) at fast temp=-40; 4 values from 0.85984 to 0.88475 | detector, comparator and bias | pass |
+| trip_ratio | at least 0.8, at most 0.95 | 0.859838 (at least 0.8, at most 0.95) at fast temp=-40; 4 values from 0.85984 to 0.88473 | detector, comparator and bias | pass |
 | model_low | at most 18.8 GHz | 18.7962 GHz (at most 18.8) at fast; 3 values from 17.311 to 18.796 | Verilog-A model | pass |
 | model_high | at least 19.45 GHz | 19.7648 GHz (at least 19.45) at slow; 3 values from 19.765 to 20.726 | Verilog-A model | pass |
-| model_overlap | at least 0 MHz | -17.1414 MHz (at least 0) at fast; 3 values from -17.141 to 203.22, 1 outside | Verilog-A model | fail |
+| model_overlap | at least 0 MHz | -17.1409 MHz (at least 0) at fast; 3 values from -17.141 to 202.81, 1 outside | Verilog-A model | fail |
 | faults: seq_short_charge | | caught by spec:seq_bench: 43 (at most 0) at typical | | pass |
 | faults: coil_port_swapped | | caught by spec:mode_phase: 180.88 deg (at most 10) at typical | | pass |
 | faults: bank_bit0_doubled | | caught by spec:model_high: 19.2616 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.159, 1 outside | | pass |
