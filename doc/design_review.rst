@@ -259,7 +259,10 @@ cut's sign-off on the schematic.
        sixth and a quarter. The last run to finish is the wake at fast,
        -40 C for vce_peak (9.4 minutes), which the sign-off queues after the
        lock rows, 21 minutes in; the tune bench still takes 15 to 19 minutes
-       a run.
+       a run. A clean-clone run of .ci/run on 22285a6 took 40 minutes 4 seconds:
+       the tune bench at fast, -40 C now gets through its operating point
+       and takes about 37 minutes alone, and the lock and loop benches run
+       longer (23.5 and 42 ns).
    * - DR20
      - A 10% supply step in RUN moved the frequency by 155 MHz at
        typical.
