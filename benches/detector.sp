@@ -1,5 +1,12 @@
 * detector: ramped 19.125 ghz tone into the detector, comparator and reference string
 .param vt=0.55 code0=0 code1=0 clkon=0 ib=100u tstep=1 vstep=1 istep=1
+
+* rate of the slow ramp, as a share of the final amplitude a nanosecond
+* at typical (schematic) this rate gave a static trip of 0.80262 at -40 c
+* and 0.81202 at 125 c, and half of it 0.80049 and 0.80919, 0.27% and 0.35%
+* lower. the slow segment takes about 6 of the run's 8 minutes at -40 c
+.param slowrate=0.00025
+.csparam slowrate={slowrate} half={vdd/2}
 .include benches/stimulus.spice
 
 .include benches/detector_circuit.spice
@@ -25,6 +32,8 @@ echo "locate_amp_v = $&locate"
 let low = 0.5*locate
 let knee = 0.75*locate
 let high = 1.1*locate
+set knee = $&knee
+set high = $&high
 set start = 7.5e-9
 set bend = 10.5e-9
 set stop = 70.5e-9
@@ -48,5 +57,43 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata detector.dat d det vref trip ready ramp
+
+* slow ramp for the static trip, from 0.86 to 1.01 of the amplitude where
+* ready rose on the fine ramp
+* the fine ramp starts above the static trip, so the slow ramp is placed
+* from the fine trip and not from where det meets the tap
+let above = det - vref
+meas tran tfinal when above=0 rise=1 from=$bend
+meas tran tready when ready=$&half rise=1 from=$bend
+let final = $knee + ($high - $knee)*(tfinal - $bend)/($stop - $bend)
+let tripped = $knee + ($high - $knee)*(tready - $bend)/($stop - $bend)
+let slowlow = 0.86*tripped
+let slowhigh = 1.01*tripped
+let slowstop = $bend + 1e-9*(slowhigh - slowlow)/(slowrate*final)
+alterparam ampk = $&slowlow
+alterparam amp1 = $&slowhigh
+alterparam tend = $&slowstop
+set slowstop = $&slowstop
+reset
+
+* pause where ready rises and stop 10 ns later, since the rest of the ramp
+* would take as long again. ngspice reports the first pause as too many
+* iterations without convergence
+stop when v(ready) > $&half
+tran 1p $slowstop 0 3p
+let tpause = time[length(time) - 1]
+if tpause < $slowstop
+  delete all
+  let tafter = tpause + 10n
+  stop when time > $&tafter
+  resume
+end
+let d = v(c1p) - v(c1n)
+let det = v(det) - v(dref)
+let vref = v(xbias.vset) - v(dref)
+let trip = v(vtrip) - v(dref)
+let ready = v(ready)
+let ramp = time ge $bend
+wrdata detector_static.dat d det vref trip ready ramp
 .endc
 .end

@@ -399,11 +399,25 @@ cut's sign-off on the schematic.
        the final amplitude, while the detector law puts its static trip at
        about 0.78 at -40 C.
      - major
-     - Not built: the detector bench still ramps at its present rate, so
-       the static trip has no figure.
-     - trip_ratio on a slow ramp; READY rises once in every wake and lock
-       run (ready_rises)
-     - ready_rises is printed from this revision on.
+     - The detector bench adds a ramp of 0.025% of the final amplitude a
+       nanosecond, from 0.86 to 1.01 of the amplitude where READY rose on
+       the fine ramp, and stops it 10 ns after READY rises. The amplitude
+       there over the fine ramp's final amplitude is the static trip, held
+       at 0.80 or above by the row static_trip. The bias is unchanged.
+     - static_trip at the slow and fast corners, -40 C and 125 C;
+       trip_ratio; READY rises once in every wake and lock run
+       (ready_rises)
+     - Runs of the detector bench with signoff sim on this revision,
+       schematic: the static trip is 0.8030 (slow), 0.8023 (fast) and
+       0.8026 (typical) at -40 C, and 0.8141, 0.8096 and 0.8120 at 125 C.
+       At typical half the rate gave 0.8005 at -40 C and 0.8092 at
+       125 C, 0.27% and 0.35% lower. At typical, -40 C the same bench with
+       the slow ramp started at 0.70 of the final amplitude gave 0.8191,
+       0.8112 and 0.8060 at 0.2, 0.1 and 0.05% a nanosecond. Each halving
+       of the rate lowers the figure by about 0.64 of the halving before,
+       so the trip on an endless ramp lies near 0.797 there. Each tenth of
+       a unit of Vref/12 on the trip tap moves the static trip by about
+       0.007.
    * - DR32
      - The integrator moves the 4.5 pF gate line at about 1 mV/ns, so the
        loop takes tens of nanoseconds to settle, and the wake's final

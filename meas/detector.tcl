@@ -81,36 +81,13 @@ proc detector::cycles {data} {
     return [list $from $to $rows]
 }
 
-# figures of the fine ramp: final amplitude where det - dref first reaches
-# vref, trip amplitude where ready rises, and their quotient
-proc detector::figures {data vdd} {
-    lassign [detector::cycles $data] from to rows
+# time where ready rises on the ramp and the tone amplitude there
+proc detector::rise {data vdd from to rows} {
     set t [wave::time $data]
     set ready [wave::column $data ready]
     set det [wave::column $data det]
     set trip [wave::column $data trip]
     set half [expr {$vdd / 2.0}]
-
-    set final {}
-    set previous {}
-    foreach row $rows {
-        lassign $row centre amplitude excess
-        if {$previous eq {}} {
-            if {$excess >= 0} {
-                error "det - dref is already over vref at the start of the ramp"
-            }
-        } elseif {$excess >= 0} {
-            lassign $previous centre0 amplitude0 excess0
-            set share [expr {-$excess0 / ($excess - $excess0)}]
-            set final [expr {$amplitude0 + $share * ($amplitude - $amplitude0)}]
-            set tfinal [expr {$centre0 + $share * ($centre - $centre0)}]
-            break
-        }
-        set previous $row
-    }
-    if {$final eq {}} {
-        error "det - dref never reaches vref in the ramp"
-    }
 
     if {[wave::at $t $ready $from] >= $half} {
         error "ready is already high at the start of the ramp"
@@ -136,16 +113,63 @@ proc detector::figures {data vdd} {
         error "ready rises at $tready, outside the measured periods"
     }
     set tripped [wave::at $centres $amplitudes $tready]
+    return [list $tready $tripped]
+}
+
+# figures of the fine ramp: final amplitude where det - dref first reaches
+# vref, trip amplitude where ready rises, and their quotient
+proc detector::figures {data vdd} {
+    lassign [detector::cycles $data] from to rows
+    set t [wave::time $data]
+    set det [wave::column $data det]
+    set trip [wave::column $data trip]
+
+    set final {}
+    set previous {}
+    foreach row $rows {
+        lassign $row centre amplitude excess
+        if {$previous eq {}} {
+            if {$excess >= 0} {
+                error "det - dref is already over vref at the start of the ramp"
+            }
+        } elseif {$excess >= 0} {
+            lassign $previous centre0 amplitude0 excess0
+            set share [expr {-$excess0 / ($excess - $excess0)}]
+            set final [expr {$amplitude0 + $share * ($amplitude - $amplitude0)}]
+            set tfinal [expr {$centre0 + $share * ($centre - $centre0)}]
+            break
+        }
+        set previous $row
+    }
+    if {$final eq {}} {
+        error "det - dref never reaches vref in the ramp"
+    }
+
+    lassign [detector::rise $data $vdd $from $to $rows] tready tripped
 
     return [dict create \
         trip_ratio [expr {$tripped / $final}] \
         final_amp_v $final \
         trip_amp_v $tripped \
-        ramp_low [expr {[lindex $amplitudes 0] / $final}] \
-        ramp_high [expr {[lindex $amplitudes end] / $final}] \
+        ramp_low [expr {[lindex $rows 0 1] / $final}] \
+        ramp_high [expr {[lindex $rows end 1] / $final}] \
         det_trip_mv [expr {1e3 * [wave::at $t $det $tready]}] \
         trip_mv [expr {1e3 * [wave::at $t $trip $tready]}] \
         vref_mv [expr {1e3 * [wave::at $t [wave::column $data vref] $tfinal]}]]
+}
+
+# static trip: amplitude where ready rises on the slow ramp over the final
+# amplitude of the fine ramp, with the slow ramp's rate in % of the final
+# amplitude a nanosecond
+proc detector::static_figures {data vdd final} {
+    lassign [detector::cycles $data] from to rows
+    lassign [detector::rise $data $vdd $from $to $rows] tready tripped
+    lassign [lindex $rows 0] start low
+    lassign [lindex $rows end] stop high
+    return [dict create \
+        static_trip_ratio [expr {$tripped / $final}] \
+        static_trip_amp_v $tripped \
+        static_rate_pct_per_ns [expr {1e-7 * ($high - $low) / ($stop - $start) / $final}]]
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {
@@ -156,11 +180,14 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
     if {[catch {
         set data [wave::read [file join $env(SIGNOFF_DIR) detector.dat]]
         set figures [detector::figures $data $env(SIGNOFF_VDD)]
+        set slow [wave::read [file join $env(SIGNOFF_DIR) detector_static.dat]]
+        set figures [dict merge $figures [detector::static_figures $slow $env(SIGNOFF_VDD) [dict get $figures final_amp_v]]]
     } message]} {
         puts stderr "detector: $message"
         exit 1
     }
-    foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv vref_mv} {
+    foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv vref_mv
+        static_trip_ratio static_trip_amp_v static_rate_pct_per_ns} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
 }

@@ -219,6 +219,10 @@ proc detector_figure {path name} {
     return [dict get [detector::figures [wave::read $path] 1.2] $name]
 }
 
+proc static_figure {path final name} {
+    return [dict get [detector::static_figures [wave::read $path] 1.2 $final] $name]
+}
+
 # the post script in its own run folder; its exit status and output
 proc detector_script {folder} {
     global env here
@@ -448,13 +452,31 @@ fails "det - dref short of vref" {detector_figure $path trip_ratio} "*never reac
 set path [detector_trace [file join $scratch detector_over.dat] a0 0.55]
 fails "det - dref over vref from the start" {detector_figure $path trip_ratio} "*already over vref*"
 
+# static trip on a slow ramp short of the final amplitude
+set path [detector_trace [file join $scratch detector_static.dat] a0 0.35 a1 0.45 ratio 0.79]
+check "static trip at 0.79 of the final amplitude" {static_figure $path 0.5 static_trip_ratio} 0.79 0.003
+check "static trip amplitude" {static_figure $path 0.5 static_trip_amp_v} 0.395 0.002
+check "slow ramp rate" {static_figure $path 0.5 static_rate_pct_per_ns} 0.714 0.01
+set swapped [detector_trace [file join $scratch detector_static_swap.dat] a0 0.35 a1 0.45 ratio 0.79 swap 1]
+fails "static trip with ready falling is refused" {static_figure $swapped 0.5 static_trip_ratio} "*ready is already high*"
+set never [detector_trace [file join $scratch detector_static_never.dat] a0 0.35 a1 0.45 ratio 0.95]
+fails "slow ramp ending short of the trip" {static_figure $never 0.5 static_trip_ratio} "ready never rises on the ramp*"
+
 # detector post script on good, missing and garbled files
 set folder [file join $scratch detector_run]
 file mkdir $folder
 file copy -force [file join $scratch detector.dat] [file join $folder detector.dat]
+file copy -force [file join $scratch detector_static.dat] [file join $folder detector_static.dat]
 lassign [detector_script $folder] status output
 check "post script exits 0 on a good ramp" {set status} 0
 check "post script prints the trip ratio" {regexp -line {^trip_ratio = (\S+)$} $output -> value; set value} 0.86 0.003
+check "post script prints the static trip ratio" {regexp -line {^static_trip_ratio = (\S+)$} $output -> value; set value} 0.79 0.003
+file delete [file join $folder detector_static.dat]
+lassign [detector_script $folder] status output
+check "post script fails without the slow ramp" {list $status [string match "*no waveform file*detector_static.dat*" $output]} {1 1}
+file copy -force [file join $here cases garbled.dat] [file join $folder detector_static.dat]
+lassign [detector_script $folder] status output
+check "post script fails on a garbled slow ramp" {list $status [string match "*is not a number*" $output]} {1 1}
 file delete [file join $folder detector.dat]
 lassign [detector_script $folder] status output
 check "post script fails on a missing file" {set status} 1

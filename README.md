@@ -111,7 +111,7 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 | mode | AC of the powered-down macro, in-phase drive at the four ports | mode1_ghz, spread_deg | mode_phase |
 | coil | AC of the coil model in each mode pattern | l1_ph, q1, l3_ph, q3, l4_ph, q4 | coil_l1 to coil_q4 |
 | pn | .noise of a core transistor and the tank Q | pn_1mhz_dbchz (estimate) | phase_noise (stretch) |
-| detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, then a slow ramp through it | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv | trip_ratio |
+| detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, a slow ramp through it, then a ramp of 0.025% of the final amplitude a nanosecond through the trip, stopped 10 ns after READY rises | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv, static_trip_ratio, static_trip_amp_v, static_rate_pct_per_ns | trip_ratio, static_trip |
 | seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
 | core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma, emitter_peak_ma | core_start |
 | model | command: AC of one collector node (C-V) and of the powered-down tank per band, the detector on a tone ramp, three band-1 start-up transients (VTUNE 0.2, 0.55, 0.9 V), then the Verilog-A model from power-down | model_ghz_*, transistor_ghz_*, freq_err_pct, amplitude_v, growth_per_ns, wake_model_ns, wake_transistor_ns | model_freq |
