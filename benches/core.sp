@@ -32,7 +32,7 @@ xcore c1p c1n b1p b1n e1 vt1 c2p c2n b2p b2n e2 vt2
 xtank c1p c1n b1p b1n vt1 c2p c2n b2p b2n vt2
 + c3p c3n b3p b3n vt3 c4p c4n b4p b4n vt4 vbb vtune band0 band1 0 tutqo_tank
 xcoil c1p c1n c2p c2n c3p c3n c4p c4n vdd 0 coil
-xbias vdd 0 en charge ibias det dref vtrip vbb vbn t1 t2 t3 t4 tutqo_bias
+xbias vdd 0 en charge ibias det dref vtrip vbb vbn t1 t2 t3 t4 band0 band1 tutqo_bias
 xdet vdd 0 en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
 xbuf vdd 0 c1p c1n c2p c2n c3p c3n c4p c4n buf_en vbn outp outn tutqo_buf
 xload outp outn vload 0 divider_load

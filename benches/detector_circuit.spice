@@ -10,7 +10,7 @@ rch chs cha 200
 xch charge cha vdrv 0 sg13g2_buf_1
 
 * detector, comparator and bias as in tutqo_analog
-xbias vdd 0 en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 tutqo_bias
+xbias vdd 0 en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 band0 band1 tutqo_bias
 xdet vdd 0 en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
 xcmp vdd 0 en charge det vtrip vbn ready tutqo_cmp
 xwdet det 0 cap_cmim w=2.6u l=2.6u

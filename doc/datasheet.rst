@@ -648,14 +648,17 @@ synchronizer absorbs the short pulse that the gate can pass when EN rises.
      - 0
      - 1
 
-While charge is high, fast charge drives the tail gate line to the start-up
-maximum, which a replica of one core half sets at the same current at every
-corner. Fast charge ends as soon as the detector first sees half of Vref, or
-when charge falls. An integrating amplitude loop then holds the detector
-output one Vref (about 0.2 V) above its matched reference, and the comparator
-trips at nine twelfths of Vref. The comparator output is held low while EN is
-low or charge is high, so READY can rise only in WAIT. Once READY is
-synchronized the sequencer enables the buffer, and OUTP and OUTN follow.
+At enable a follower lifts the tail gate line to a replica of the tail
+master, and the tails start at the start-up maximum, a band-switched set of
+copies of the PMOS bias line. The amplitude loop is an integrator that holds
+the detector output one Vref (about 0.2 V) above its matched reference by
+steering that maximum between the tail master and ground, and a limit at
+16/12 of Vref cuts the start-up envelope at once. The tail master's drain
+follows the tails' averaged drain, so the tails carry eight times its current
+in triode as well. The comparator trips at 9.1/12 of Vref. The comparator
+output is held low while EN is low or charge is high, so READY can rise only
+in WAIT. Once READY is synchronized the sequencer enables the buffer, and
+OUTP and OUTN follow.
 
 The time from EN to READY is the wake_time row, and the amplitude share at
 which READY rises is the ready_early row. The start of the tail currents is
@@ -682,7 +685,7 @@ bias lines that are already in place. The running clock is stopped by the
 gate in front of every register. The supply current in power-down is the
 pd_current row, taken at the fast corner with the clock running.
 
-EN may fall at any time, also during fast charge. In ``make modes`` at
+EN may fall at any time, also while charge is high. In ``make modes`` at
 d609d35 (extracted core, the Mode changes record), EN dropped at 5 ns during
 charge and rose again at 7 ns. READY stayed low in between, and the second
 wake-up raised READY after 9.94 ns at typical and 10.62 ns at slow.

@@ -301,24 +301,32 @@ cut's sign-off on the schematic.
        125 C, band 3). The built 4.4 mA left band 3 at slow, 125 C at
        0.42 V differential with READY never rising.
      - blocking
-     - Not built. The two-loop bias of "Amplitude control as two cascaded
-       loops" in the design failures regulated band 3 at slow, 125 C (READY
-       at about 14 ns) but limit-cycled in band 0, so the landed bias stays.
+     - Built as two bounds. The start-up maximum is a band-switched set of
+       copies of a 400 uA PMOS line (3.5 to 5.4 mA a tail in band 0 and
+       11.3 mA at slow, 125 C in band 3 at DC), and a limit from the
+       detector at 16/12 of Vref steals from the steering tails at once.
+       The maximum does not follow temperature: a resistor-ratio reference
+       that did went the wrong way across process.
      - lock rows at slow, 125 C; tail current at the envelope peak
        (tail_peak_ma) and peak over final (envelope) printed by the wake
        and lock benches
-     - Figures are printed from this revision on. Lock at slow, 125 C is
-       unchanged and listed in signoff/pending.
+     - Outside CI on this revision, wake runs with the extracted core
+       (design failures, "Amplitude control as two cascaded loops"); the
+       sign-off figures are in the README results.
    * - DR23
      - At fast, -40 C the loop pulled a 2.18 times envelope down to 0.68 of
        its final value, and READY rose at 10.8 ns and fell at 14.2 ns.
      - blocking
-     - Not built. The wake and lock benches now print the lowest envelope
-       after READY first rises (env_min_after_ready) and the number of
-       READY rises.
+     - The amplitude loop acts on the light integrator node vi (0.75 pF
+       with a 1 kOhm zero) through a steering pair, and the tail line
+       follows an inner loop, so the loop settles within nanoseconds
+       rather than tens of nanoseconds. The wake and lock benches print
+       the lowest envelope after READY first rises and the number of READY
+       rises.
      - wake at fast, -40 C; loop_stability
-     - Wake at fast, -40 C outside CI on this revision: READY falls again
-       at 14.1 ns, so the run is refused.
+     - Outside CI on this revision, wake runs with the extracted core
+       (design failures, "Amplitude control as two cascaded loops"); the
+       sign-off figures are in the README results.
    * - DR24
      - The wake at fast, 1.32 V, 125 C stopped with "timestep too small" at
        11.4 ns under the project's options.
@@ -346,11 +354,15 @@ cut's sign-off on the schematic.
        READY fell: the string dipped, the fast sink pulled the gate line
        down 62 mV, and the 5 uA integrator had not restored it 8 ns later.
      - major
-     - Not built. An inner loop that holds the tail current through the
-       step is the structure of the two-loop attempt, which did not reach
-       a stable amplitude loop.
+     - Built: an inner loop (the master at an eighth of a tail, whose
+       drain follows the tails' averaged drain) holds the tail current,
+       the bases stay at VDD, the reference taps are tied to dref by
+       capacitors, and the limit reads only the detector against the
+       string, which both follow the supply.
      - make modes (vdd_step)
-     - The Mode changes record was not run again on this revision.
+     - Outside CI on this revision, typical wake with VDD stepped from 1.2
+       to 1.08 V at 18 ns: READY stayed high and the detector recovered
+       within 2 ns. make modes was not run again on this revision.
    * - DR27
      - The loop bench stepped IBIAS while the detector was still 22 to
        45 mV off, so overshoot_pct read -100.
@@ -387,13 +399,14 @@ cut's sign-off on the schematic.
        common emitter, so the tails carry more in oscillation than the
        replica says.
      - major
-     - The wake and lock benches print the tail current at the envelope
-       peak (tail_peak_ma). In the two-loop attempt a cascoded master
-       whose drain follows the tails' averaged drain held it within 6 mV;
-       it is not built.
+     - Built: the cascoded master at an eighth of a tail, whose replica
+       cascode sits at the tails' averaged drain voltage, so the tails
+       carry eight times its current in triode as well. The wake and lock
+       benches print the tail current at the envelope peak (tail_peak_ma).
      - tail current at the kick and at the envelope peak
-     - Typical wake outside CI on this revision: 5.51 mA at the envelope
-       peak.
+     - Outside CI on this revision, wake runs with the extracted core
+       (design failures, "Amplitude control as two cascaded loops"); the
+       sign-off figures are in the README results.
    * - DR31
      - With the trip at 9/12 of Vref READY falls between 0.86 and 0.91 of
        the final amplitude, while the detector law puts its static trip at
@@ -423,12 +436,14 @@ cut's sign-off on the schematic.
        loop takes tens of nanoseconds to settle, and the wake's final
        window read a moving amplitude.
      - blocking
-     - The wake and lock measurements refuse a final window in which the
-       detector moves by more than 1% of Vref a nanosecond, with a test
-       that must fail. The loop itself is unchanged.
+     - Built: the integrator node is light (0.75 pF) and its
+       transconductors carry 60 uA (PMOS) and 60 uA (NMOS), so the loop
+       settles within the wake bench's window at the corners run outside
+       CI, with a static error of up to about 6% where the steering runs
+       near its maximum. The wake and lock measurements refuse a final
+       window in which the detector moves by more than 1% of Vref a
+       nanosecond.
      - wake, lock and loop benches; en_rerun in make modes
-     - Outside CI on this revision: the typical wake is refused (3.0% of
-       Vref a nanosecond), so main_typical and idd_active lose their
-       figures. In the CI run of 22285a6 the fast wakes are refused (1.12%
-       and 2.46% a nanosecond) and one of ten lock samples at slow, -40 C
-       (1.09%).
+     - Outside CI on this revision, wake runs with the extracted core
+       (design failures, "Amplitude control as two cascaded loops"); the
+       sign-off figures are in the README results.

@@ -703,76 +703,99 @@ found, so a change of the circuit can move the accident to another point.
 Amplitude control as two cascaded loops
 ---------------------------------------
 
-Seen in twelve variants of a rebuilt tutqo_bias, each run outside CI on a
-scratch copy of this revision with the extracted core and the other blocks
-as schematics. The deck was the wake deck with its band code and tuning
-voltage set per run (band 0 at 0.9 V, band 3 at 0.2 V) and the bias nodes
-saved, at typical 27 C, slow -40 C, slow 125 C and fast -40 C and 125 C.
-None of the variants beat the landed bias on the rows that it meets, so
-the landed bias stays and the rows of the amplitude loop stay in
-signoff/pending.
+The first attempt, twelve variants of a rebuilt tutqo_bias run outside CI,
+regulated band 3 at slow, 125 C but relaxation-oscillated in band 0 at
+typical and at slow, -40 C, so the old bias stayed for one more revision.
+Its faults were input pairs out of headroom at one corner or another, an
+envelope that saturated at the start-up maximum while the integrator
+wound down, and a steering device short of drain voltage. The cascoded
+master at an eighth of a tail, whose drain follows the tails' averaged
+drain, did make the tails follow their reference and was kept.
 
-The structure tried: a mirror master at an eighth of a tail drives the
-tail gate line (0.4 to 1.3 mA, so the line settles within about 0.4 ns),
-cascoded so that its drain sits at the tails' averaged drain voltage. The
-cascode's gate comes from a replica cascode whose source is tied to the
-four tails' drains through 50 Ohm. The master's reference is a steering
-pair that passes a band-switched maximum (64 times 92 to 167 uA for band
-codes 0 to 3) above a 5 uA floor, driven by an integrating error amplifier
-on det against vset. A limit from det over vhi (14/12 of Vref) pulls the
-gate line or the integrator down.
+The bias was then rebuilt around that master. Each step below was a wake
+run outside CI on the extracted core with the other blocks as schematics
+(the wake deck with fixed start-up noise and the bias nodes saved), at
+typical, slow at -40 C and at 125 C in band 3, and fast at -40 C and
+125 C. What each step showed, and what was changed:
 
-What the runs showed, in order:
+- A steering pair that splits the start-up maximum between the master and
+  ground, driven by the integrator node vi against vcm, leaves the
+  integrator a light node (about 1.5 pF) instead of the 4.5 pF tail line.
+  A clamp holding vi near its lower end stopped the wind-down, but a
+  follower clamp of 8 um at 5 uA, 0.15 V under the operating point, leaked
+  enough to hold the detector 13% under Vref at typical, and a vcm of
+  0.4 V let both sides share the current at start-up. The clamp was made
+  weaker and longer, and vcm was lowered to about 0.3 V.
+- A reference current from a resistor ratio (rsil against rhigh, then
+  rsil against rppd) was tried to make the maximum follow temperature.
+  Its process spread went the wrong way (fast carried 1.3 to 1.4 times
+  slow at the same temperature), because the input mirror and the copies
+  ran out of headroom at the slow corner. The maximum is now a plain set
+  of copies of the PMOS line, switched by the band code; their output
+  conductance makes it rise with the supply, about 3.7 mA a tail at
+  slow, -40 C and 5.7 mA at fast, 125 C in band 0 at DC.
+- At typical and fast a maximum near 6 mA drove the cores into a
+  saturation where ngspice stops ("timestep too small" at 6 to 11 ns),
+  whatever limit followed, because at the fast corner the envelope grows
+  from 0.2 to 0.8 V within 0.7 ns. The maximum in band 0 was kept under
+  about 5.5 mA at every corner.
+- A limit made of an NMOS pair stealing from the steering tail had no
+  drain voltage at fast, 125 C (det near 1.04 V above a tail node at
+  0.59 V). The limit is now a PMOS pair (cold corners) and an NMOS pair
+  (hot and fast corners) summed into one diode whose copies steal from
+  the three steering tails, first triggered at 15/12 of Vref.
+- The reference taps lagged dref by about 0.2 V for 3 to 5 ns after
+  enable, because the pairs' gates load them, so Vref read 300 mV while
+  the cores started. Capacitors from vlim and vset to dref make the taps
+  follow dref.
+- The powered-down operating point failed at fast, -40 C with the new
+  floating pair tails. PMOS pull-ups now hold those tails at VDD in
+  power-down.
+- An integrator of 10 to 40 uA with 2.5 kOhm degeneration and 1.5 pF
+  took 20 ns or more to cross the flat part of the steering after the
+  start-up overshoot, and the 4 um mirror of its output ran into triode
+  at vi near 0.15 V, an offset of about 3%. The mirror is now 16 um x
+  1 um, the degeneration 0.5 kOhm and the capacitor 0.75 pF with a 1 kOhm
+  zero.
+- At slow, 125 C the PMOS transconductor's tail had 0.06 V left, and a
+  follower clamp that held vi above a floor leaked through its drain
+  voltage: with the detector held 13% under Vref in a DC run of the bias
+  alone, vi still sat mid-range. An NMOS transconductor now works beside
+  the PMOS one, and the clamp was removed; from ground the integrator
+  reaches the steering's edge within about 2 ns.
+- A band-0 maximum of 5.8 mA at fast, 125 C still stopped ngspice at
+  7.9 ns in one run, so the band-0 units were cut from 3.7 to 3.3 of the
+  PMOS line.
+- With vi regulating near 0.2 V the integrator's output devices ran at
+  drain voltages far from their mirror diodes, and the loop settled 4 to
+  10% under Vref (typical, slow at both ends) while a 120 uA NMOS half
+  made the loop limit-cycle at fast, -40 C with a period of about 4 ns.
+  vcm is now about 0.4 V, so vi regulates near the diodes' voltage, and
+  the NMOS half runs at 60 uA with 2 um mirrors. The runs of that last
+  step settled at typical (+0.6% at 24 ns, still closing), fast, -40 C
+  (+0.8%) and slow, 125 C in band 3 (-0.3%).
+- The bias bench then read bias_start at 6.9 ns (typical) and 8.0 ns
+  (slow): the 100 uA PMOS line, loaded by every copy of the maximum,
+  settled over about 6 ns, and the boost follower's level shift charged
+  on 5 uA. The copies of the maximum now hang off a 400 uA line of their
+  own, and the level shift runs at 50 uA, taken back out of the replica
+  by a matching sink; bias_start then read 2.66 ns (typical) and 4.99 ns
+  (slow). On that line the copies gave about 15% less. Raising the units
+  to 4, 3.4 and 6.7 of 100 uA stopped ngspice at fast, 125 C at 4.3 ns,
+  so they stay at 3.3, 2.8 and 5.6. The loop then settled 5.5 to 6.7%
+  under Vref at typical, slow, -40 C and fast, 125 C, with vi near the
+  full-steering end: the limit, then at 15/12 of Vref, stole a steady
+  part of the maximum at the regulated amplitude. A cascode on the PMOS
+  transconductor's pair changed nothing (and that typical run stopped at
+  6.4 ns). The limit now starts at 16/12 of Vref, and the wake runs read
+  -2.5% (typical), -3.1% (fast, 125 C), -2.5% (slow, -40 C) and -0.3%
+  (slow, 125 C, band 3) at 24 ns, still closing. With VDD stepped from
+  1.2 to 1.08 V at 18 ns at typical, READY stayed high and the detector
+  dipped to 171 mV for about a nanosecond.
 
-- PMOS input pairs on det, vset and vhi starve at typical and fast. With
-  det 0.23 V above vhi at typical, the limit pair's common source sat
-  0.06 V under VDD, so neither the limit nor the integrator acted and the
-  tails ran at 13 to 14 mA with 2.5 V differential on the cores. NMOS
-  pairs beside them cover typical and fast, but at slow, -40 C, 1.08 V
-  vset sits near 0.5 V, where both pairs lack headroom. NMOS level
-  shifters one Vgs down cover typical and fast, but at slow, -40 C the
-  shifted det drops to its sink's floor once det - dref falls under about
-  0.15 V, and the integrator loses its sign (det 27% under Vref at 25 ns
-  and still falling).
-- A precharge of the integrator node through the 10 uA steering reference
-  took about 35 ns. A steering reference hung from VDD, with the integrator
-  capacitor on VDD and the node at VDD in power-down, removes the
-  precharge and leaves 0.25 to 0.35 V to travel at start-up.
-- The replica cascode at a thirty-second of the master's current charged
-  the 0.8 pF gate of a 240 um cascode at about 17 mV/ns. For the first
-  20 ns the master ran at 10 mV of drain against 80 to 220 mV on the tails,
-  which then carried two to three times the intended current. A replica
-  at an eighth of the current and a 60 um x 0.13 um cascode hold the
-  master's drain within 6 mV of the tails' average, and the tails then
-  carry 5.4 to 7.7 mA at the maximum.
-- With the master tracking, slow, 125 C, band 3 regulates: det within 3
-  to 6% of Vref, READY at about 14 ns, tails at 7.4 to 7.7 mA. The
-  maximum there was only 1.02 times the regulated current, because the
-  steering device ran short of drain voltage with its gate near VDD.
-- In band 0 at typical and at slow, -40 C the envelope is limited by
-  saturation at the maximum: det stays near 1.6 Vref while the tails fall
-  from 6 to 4.3 mA, then the amplitude collapses between 4.3 and 1.9 mA.
-  A limit into the integrator wound it down until the oscillation died
-  (typical: 0.9 V to 0.02 V between 13 and 19 ns, restart at 21 ns). A
-  limit on the gate line alone limit-cycled with a period of about 14 ns.
-  A slower integrator with a clamp near its start-up level removed the
-  collapse at slow, -40 C, but the level-shifter fault above made it
-  drift, and slow, 125 C, band 3 drifted 7.5% under Vref by 25 ns.
-
-Cause: three faults of the amplitude loop's parts, each shown above. The
-error amplifier and the limit need an input stage that works on det and
-vset from 0.35 V (slow, -40 C) to 1.0 V (fast, 125 C) under a 1.08 to
-1.32 V supply. The steering device needs its drain voltage at every
-corner. The loop itself acts on an envelope that is flat against current
-above the regulated point and steep just below it, so its gain changes by
-an order of magnitude between start-up and regulation.
-
-Not fixed. What carries over to the next attempt: the cascoded master at
-an eighth of a tail with a replica cascode at an eighth of its current,
-which makes the tails follow their reference within the runs above; and a
-loop whose error amplifier sees det and vset through a stage that covers
-the whole range, with a start-up maximum set from the band code and the
-temperature so that the envelope never enters the saturated region.
+The figures of the built bias come from the CI sign-off and are in the
+README results. Where a row of the amplitude loop is still missed, its
+pending reason names the figure of that run.
 
 Duplicate instance name in the bias
 -----------------------------------
@@ -794,6 +817,6 @@ written. The landed figures therefore came from a bias that differs from
 its netlist in one device, and the loop's start-up, which is close to a
 stall in the saturated cores, depends on it.
 
-Not fixed. The netlist now states each device once, as written, and the
-rows of the typical wake stay in signoff/pending; the stall is part of
-the amplitude loop's start-up that the two-loop attempt addresses.
+Fix: the netlist states each device once, as written, and the bias was
+then rebuilt as two cascaded loops (the entry above). The rebuilt bias
+has no device of that kind, and its typical wake runs through.

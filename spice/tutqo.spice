@@ -14,7 +14,7 @@ xtank c1p c1n b1p b1n vt1 c2p c2n b2p b2n vt2
 
 xcoil c1p c1n c2p c2n c3p c3n c4p c4n vdd vss coil
 
-xbias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 tutqo_bias
+xbias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 band0 band1 tutqo_bias
 
 xdet vdd vss en c1p c1n c2p c2n c3p c3n c4p c4n vbn det dref tutqo_det
 
