@@ -792,6 +792,13 @@ typical, slow at -40 C and at 125 C in band 3, and fast at -40 C and
   (slow, 125 C, band 3) at 24 ns, still closing. With VDD stepped from
   1.2 to 1.08 V at 18 ns at typical, READY stayed high and the detector
   dipped to 171 mV for about a nanosecond.
+- The clean-clone CI run of that revision (f24db1c) read 155.6 uA in
+  power-down at fast, 125 C against 10 uA: the PMOS pull-ups that held the
+  two pair tails at VDD in power-down fed the pairs, since det sits low
+  there. They are now NMOS pull-downs to VSS, with the pairs' tail
+  switches open, and the power-down bench at fast read 7.39 uA
+  (signoff sim, schematic). The band-code inverters became NAND gates
+  with en, so that no band switch conducts in power-down in any band.
 
 The figures of the built bias come from the CI sign-off and are in the
 README results. Where a row of the amplitude loop is still missed, its

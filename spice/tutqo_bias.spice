@@ -7,12 +7,17 @@
 xenbp enb en vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
-* band code for the pmos switches
-* minimum-size inverters, they only hold a gate
-xib0p band0b band0 vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
-xib0n band0b band0 vss vss sg13_lv_nmos w=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u l=0.13u
-xib1p band1b band1 vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
-xib1n band1b band1 vss vss sg13_lv_nmos w=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u l=0.13u
+* band code for the pmos switches, gated by en so that no band switch
+* conducts in power-down
+* minimum-size nand gates, they only hold a gate
+xib0pa band0b band0 vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib0pb band0b en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib0na band0b band0 nb0 vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib0nb nb0 en vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib1pa band1b band1 vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib1pb band1b en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib1na band1b band1 nb1 vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xib1nb nb1 en vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 
 * ibias input and the nmos bias line
 * vbn is never switched: ibias holds it in power-down at no supply cost
@@ -196,8 +201,9 @@ xrci vi vci vss rppd w=1u l=3.4u
 xot ot vbp vdd vdd sg13_lv_pmos w=23.04u ng=5 as=5.069p ad=5.069p ps=29.85u pd=29.85u l=0.3u
 * 16u enable switch, wide because the tail has little headroom at slow, 125 c
 xotw otp enb ot vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
-* holds the tail at vdd in power-down, where it would float
-xotoff otp en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+* holds the tail at vss in power-down, where it would float; at vdd it
+* would feed the pair while det sits low
+xotoff otp enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 * 80u x 0.3u pair in weak inversion, as far from vdd as it can sit
 xoa oa det oas oas sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
 xob vi vset obs obs sg13_lv_pmos w=80u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u l=0.3u
@@ -232,7 +238,7 @@ xncm vi nc vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * 76.8u x 0.3u, 200u
 xplt plt vbp vdd vdd sg13_lv_pmos w=76.8u ng=16 as=16.03p ad=14.59p ps=93.08u pd=82.88u l=0.3u
 xpltw pltp enb plt vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
-xploff pltp en vdd vdd sg13_lv_pmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xploff pltp enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
 * 160u x 0.3u, weak inversion at 100u a side
 xpla vss det pltp pltp sg13_lv_pmos w=160u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u l=0.3u
 xplb nl vlim pltp pltp sg13_lv_pmos w=160u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u l=0.3u
