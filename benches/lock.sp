@@ -14,10 +14,11 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-* kick at 8.5 ns, once the tails sit at their start-up maximum and while
-* charge is still high at every corner
+* kick at 5.25 ns, once the tails sit within 5% of their start-up maximum
+* and before the cores' own start-up has grown past a millivolt; at 8.5 ns
+* the cores at slow, -40 c already oscillated at full amplitude
 * unequal currents into the four ports, core 3 anti-phase
-vkick kick 0 pwl(0 0 8.5n 0 8.505n 1 8.525n 1 8.53n 0)
+vkick kick 0 pwl(0 0 5.25n 0 5.255n 1 5.275n 1 5.28n 0)
 gk1 c1n c1p kick 0 2.0m
 gk2 c2n c2p kick 0 1.5m
 gk3 c3p c3n kick 0 1.8m

@@ -654,7 +654,7 @@ copies of the PMOS bias line. The amplitude loop is an integrator that holds
 the detector output one Vref (about 0.2 V) above its matched reference by
 steering that maximum between the tail master and ground, and a limit at
 16/12 of Vref cuts the start-up envelope at once. The tail master's drain
-follows the tails' averaged drain, so the tails carry eight times its current
+follows the tails' averaged drain, so the tails carry four times its current
 in triode as well. The comparator trips at 9.1/12 of Vref. The comparator
 output is held low while EN is low or charge is high, so READY can rise only
 in WAIT. Once READY is synchronized the sequencer enables the buffer, and
@@ -681,7 +681,9 @@ are pulled to VSS, so the bases have no DC path to VDD and the cut-off
 npn13G2 block the leakage of the wide tail NMOS. The mirrors on the NMOS bias
 line have their drains opened rather than their gates pulled to a rail, and
 the PMOS line has a keeper of about 0.5 uA, so the next wake-up starts from
-bias lines that are already in place. The running clock is stopped by the
+bias lines that are already in place. A keeper of about 0.8 uA on the
+detector's reference takes the reference string's share of that current, so
+Vref is in place within a few nanoseconds of enable. The running clock is stopped by the
 gate in front of every register. The supply current in power-down is the
 pd_current row, taken at the fast corner with the clock running.
 

@@ -804,6 +804,102 @@ The figures of the built bias come from the CI sign-off and are in the
 README results. Where a row of the amplitude loop is still missed, its
 pending reason names the figure of that run.
 
+Reference string lifted to VDD in power-down
+--------------------------------------------
+
+Seen in the detector bench of the clean-clone CI run of 785e821: at slow,
+-40 C Vref read 290 mV 8 ns after enable and came down to its 205 mV only
+after about 25 ns, and READY rose on the fine ramp when the falling trip
+tap met the detector, not when the detector rose (trip_ratio 0.9565
+against at most 0.95). In the wake and lock runs of that revision the
+detector sat 0.4 to 0.7 V under dref until about 8 ns.
+
+Cause: the string's PMOS source is a copy of the 100 uA line, whose keeper
+holds it about 0.5 uA on in power-down. That current flows into dref,
+whose keeper sank only about 0.25 uA, so dref rose to within 30 mV of
+VDD (1.05 V at 1.08 V) and slewed down for about 8 ns after enable while
+the taps, tied to dref by their capacitors, overshot.
+
+Tried, each a run of the detector bench's circuit on a constant small tone
+outside CI (slow, -40 C):
+
+- A PMOS switch in series with the string's source, off in power-down:
+  Vref settled within 4 ns, but the switch's drop took drain voltage from
+  the source and Vref read 6.6% (8 um switch) and 3.4% (40 um) low.
+- A pass gate between the line and the source's gate, with a pull-up in
+  power-down: the source's gate took more than 20 ns to come back through
+  the pass gate near its threshold.
+- A stronger dref keeper, about 1.25 uA (0.16 um x 0.8 um): dref stays
+  near its operating point, and Vref is within 1.5% 5 ns after enable
+  and within 0.5% at 10 ns. The detector bench (CI decks of 785e821 with
+  that keeper, run outside CI) read trip_ratio 0.870, 0.871, 0.895 and
+  0.885 and static_trip 0.806, 0.805, 0.818 and 0.812 at slow and fast,
+  -40 C and 125 C. The power-down bench at fast then read 9.28 uA
+  against 7.39 uA.
+
+Fix: the dref keeper is 0.16 um x 1.2 um (about 0.8 uA), which still
+holds dref. With the bias of the next entry the power-down bench at fast
+read 9.57 uA, and the detector bench 0.864 and 0.863 (trip_ratio) and
+0.806 and 0.802 (static_trip) at slow and fast, -40 C, outside CI. The
+start-up maximum's band switches at 32 um instead of 64 um took the
+power-down figure to 8.76 uA, but the wake at fast, 125 C then stopped
+with "timestep too small" in a buffer npn13G2 at 23.4 ns, so they stay at
+64 um. The sign-off figures are in the README results.
+
+Amplitude loop after the reference repair
+-----------------------------------------
+
+With the reference settled at enable, the loop's own faults showed. Each
+step below is a run outside CI of the CI decks of 785e821 with the bias
+and detector cells changed, read by this project's posts.
+
+- bias_start read 5.22 ns at slow in the bias bench (5.16 ns in CI). The
+  boost follower brings the gate line only to about 0.50 V at slow, -40 C,
+  where the tails need 0.605 V in triode: its level shift has 26 mV of
+  drain voltage left at 1.08 V, so the replica under it is starved. A
+  cascoded boost replica changed nothing (5.21 ns), since the starving
+  stays. The master at a quarter of a tail instead of an eighth doubles
+  the inner loop's speed once the boost stops: 4.75 ns, and 4.16 ns with
+  the limit's dead zone below. Kept.
+- The loop bench read -6.2% (typical) and -7.7% (slow) at 30 ns with vi
+  at the full-steering end: the limit's pairs, in weak inversion, passed
+  15 to 50 uA to the vlim side with the detector at Vref, and their
+  mirror took a steady part of the maximum. A 60 uA sink on the limit's
+  diode (a dead zone) now keeps it off below about 1.2 Vref. Kept.
+- The maximum raised 1.15 and 1.27 times: ngspice stopped with
+  "timestep too small" in a core npn13G2 at fast, 125 C (1.15 times,
+  14.2 ns) and at typical (1.27 times, with vi switched to 0.7 of vcm and
+  the integrator off while charge is high, 7.7 ns); with that switch the
+  loop bench also rang down to 13% under Vref at 24 ns. The maximum stays
+  as it was.
+- A clamp holding vi above 0.8 of vcm (an NMOS follower on a replica)
+  leaked into vi and held the detector 5.5% (typical) and 13.4% (slow)
+  under Vref; at 0.6 of vcm band 3 at slow, -40 C still rang from 35% over
+  to 23% under Vref. Not kept.
+- A 3 kOhm zero: loop bench overshoot 20.6% at slow, typical and fast
+  still unsettled at 30 ns. Not kept.
+- The limit feeding vi through a PMOS mirror instead of stealing from the
+  steering tails: band 3 at slow, -40 C still stood 37% over Vref for
+  4 ns and then fell 33% under. Not kept.
+- 0.25 pF with a 4 kOhm zero: the lock at slow, -40 C, sample 2, settled
+  (phase 0.08 deg, envelope 1.28, READY once) and the loop bench at
+  typical read 19.5% overshoot, but the 400 um steering pair's gate
+  coupled the steering tail's 0.8 V rise at enable into the lighter vi
+  (0.4 V), which cut the maximum during start-up: bias_start 6.4 ns at
+  slow and 5.2 ns at typical. With vi held at VSS while charge is high
+  bias_start read 3.6 ns, and with vi held for about 3 ns after enable (an
+  RC-delayed enable) 3.2 to 3.9 ns, but in both band 3 at slow, -40 C ran
+  at the full maximum through the start-up, the detector stood 48% over
+  Vref, and READY fell again (at 17.6 and 15.9 ns) as the loop pulled the
+  amplitude down to 0.25 V. Not kept.
+
+What stays: at slow, -40 C the PMOS transconductor and the PMOS limit pair
+run out of headroom as soon as the detector rises above Vref (their common
+source would sit above VDD), so neither pulls a large overshoot down
+quickly there, and the band-3 maximum at -40 C is about 1.7 times the
+regulated current. The loop bench's rows and the lock at slow, -40 C are
+pending with the figures of the CI run.
+
 Duplicate instance name in the bias
 -----------------------------------
 

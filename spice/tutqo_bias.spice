@@ -80,28 +80,28 @@ xmkeep vbm vbn vss vss sg13_lv_nmos w=0.16u ng=1 as=0.0544p ad=0.0544p ps=1u pd=
 xmdio vbm vbm vdd vdd sg13_lv_pmos w=153.6u ng=32 as=30.62p ad=29.18p ps=176u pd=165.8u l=0.3u
 
 * start-up maximum, pmos copies of that line into the steering tail
-* in units of 100u: 3.3 in every band, 2.8 more with band0 and 5.6 more
-* with band1; at dc with the tails' drains at 0.4 v that is 3.0 mA a tail
-* (slow, -40 c) to 4.7 mA (fast, 125 c) in band 0 and 9.6 mA at slow,
-* 125 c in band 3
+* in units of 100u: 6.6 in every band, 5.6 more with band0 and 11.2 more
+* with band1, into a master at a quarter of a tail; at dc with the tails'
+* drains at 0.4 v that is 3.0 mA a tail (slow, -40 c) to 4.7 mA (fast,
+* 125 c) in band 0 and 9.6 mA at slow, 125 c in band 3
 * the copies' output conductance makes the maximum rise with the supply,
 * which suits the fast corner's larger loss when hot
-* 127u x 0.3u, 3.3 units
-xsm0 sm0 vbm vdd vdd sg13_lv_pmos w=126.72u ng=26 as=25.54p ad=24.08p ps=146.9u pd=136.6u l=0.3u
-* 32u switches keep the drop near 20 mv at the largest copy
-xsm0w stn enb sm0 vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
-* 108u x 0.3u, 2.8 units
-xsm1 sm1 vbm vdd vdd sg13_lv_pmos w=107.52u ng=22 as=21.89p ad=20.43p ps=126.3u pd=115.9u l=0.3u
-xsm1w stn band0b sm1 vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
+* 253u x 0.3u, 6.6 units
+xsm0 sm0 vbm vdd vdd sg13_lv_pmos w=253.44u ng=52 as=49.62p ad=48.15p ps=283.5u pd=273.2u l=0.3u
+* 64u switches keep the drop near 20 mv at the largest copy
+xsm0w stn enb sm0 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
 * 215u x 0.3u, 5.6 units
-xsm2 sm2 vbm vdd vdd sg13_lv_pmos w=215.04u ng=45 as=41.57p ad=41.57p ps=237.2u pd=237.2u l=0.3u
-xsm2w stn band1b sm2 vdd sg13_lv_pmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
+xsm1 sm1 vbm vdd vdd sg13_lv_pmos w=215.04u ng=44 as=42.32p ad=40.86p ps=242.1u pd=231.8u l=0.3u
+xsm1w stn band0b sm1 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
+* 430u x 0.3u, 11.2 units
+xsm2 sm2 vbm vdd vdd sg13_lv_pmos w=430.08u ng=90 as=83.15p ad=81.72p ps=474.4u pd=464.3u l=0.3u
+xsm2w stn band1b sm2 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
 
-* the same maximum at an eighth, for the cascode replica (rtn) and the
-* boost replica (qtn)
-* eighth-size copies, 15.8u, 13.4u and 26.9u
+* the same maximum at a sixteenth, an eighth of the master's current,
+* for the cascode replica (rtn) and the boost replica (qtn)
+* sixteenth-size copies, 15.8u, 13.4u and 26.9u
 xrm0 rm0 vbm vdd vdd sg13_lv_pmos w=15.84u ng=3 as=3.802p ad=3.802p ps=22.56u pd=22.56u l=0.3u
-* 4u switches, the drop is small at an eighth of the current
+* 4u switches, the drop is small at a sixteenth of the current
 xrm0w rtn enb rm0 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 xrm1 rm1 vbm vdd vdd sg13_lv_pmos w=13.44u ng=3 as=3.226p ad=3.226p ps=19.36u pd=19.36u l=0.3u
 xrm1w rtn band0b rm1 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
@@ -116,37 +116,40 @@ xqm2w qtn band1b qm2 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * steering pairs: the amplitude loop's integrator vi against vcm splits
 * each maximum between the master and ground
-* 200u x 0.13u, wide enough to pass 1.3 mA with vi near ground
+* 400u x 0.13u, wide enough to pass 2.6 mA with vi near ground
 * the dump sides are an eighth as wide, so that vcm carries little gate
 * and is up within a nanosecond of the pmos line; the split then centres
 * about 70 mv under vcm
-xsa vg vi stn vdd sg13_lv_pmos w=200u ng=50 as=39.2p ad=38p ps=227.6u pd=219u l=0.13u
-xsb vss vcm stn vdd sg13_lv_pmos w=25u ng=6 as=6p ad=4.75p ps=36.21u pd=27.28u l=0.13u
-* eighth-size pairs, 25u and 3.1u, at the main pair's density
+xsa vg vi stn vdd sg13_lv_pmos w=400u ng=100 as=77.2p ad=76p ps=446.6u pd=438u l=0.13u
+xsb vss vcm stn vdd sg13_lv_pmos w=50u ng=12 as=10.75p ad=9.5p ps=63.49u pd=54.56u l=0.13u
+* sixteenth-size pairs, 25u and 3.1u, at the main pair's density
 xra vc vi rtn vdd sg13_lv_pmos w=25u ng=6 as=6p ad=4.75p ps=36.21u pd=27.28u l=0.13u
 xrb vss vcm rtn vdd sg13_lv_pmos w=3.125u ng=1 as=1.062p ad=1.062p ps=6.93u pd=6.93u l=0.13u
 xqa vgr vi qtn vdd sg13_lv_pmos w=25u ng=6 as=6p ad=4.75p ps=36.21u pd=27.28u l=0.13u
 xqb vss vcm qtn vdd sg13_lv_pmos w=3.125u ng=1 as=1.062p ad=1.062p ps=6.93u pd=6.93u l=0.13u
 
-* floor, one unit into the master, about 0.8 mA a tail, so the line never
-* leaves its bias while the loop holds the steering off
-* 38.4u x 0.3u, one unit
-xfl fl vbm vdd vdd sg13_lv_pmos w=38.4u ng=8 as=8.736p ad=7.296p ps=51.64u pd=41.44u l=0.3u
-* 8u enable switch, wide for headroom at 100u
-xflw vg enb fl vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
-* eighth-size floors into both replicas
+* floor, two units into the master, about 0.8 mA a tail, so the line
+* never leaves its bias while the loop holds the steering off
+* 76.8u x 0.3u, two units
+xfl fl vbm vdd vdd sg13_lv_pmos w=76.8u ng=16 as=16.03p ad=14.59p ps=93.08u pd=82.88u l=0.3u
+* 16u enable switch, wide for headroom at 200u
+xflw vg enb fl vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
+* sixteenth-size floors into both replicas
 xflr flr vbm vdd vdd sg13_lv_pmos w=4.8u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u l=0.3u
 xflrw vc enb flr vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 xflq flq vbm vdd vdd sg13_lv_pmos w=4.8u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u l=0.3u
 xflqw vgr enb flq vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 
-* inner loop: a master at an eighth of a tail, cascoded so that its drain
+* inner loop: a master at a quarter of a tail, cascoded so that its drain
 * sits at the tails' averaged drain voltage, in triode or not
-* 60u x 0.13u, an eighth of a 480u tail at the same finger width
-xmr dm vg vss vss sg13_lv_nmos w=60u ng=15 as=12p ad=12p ps=70u pd=70u l=0.13u
-* 60u cascode, the master's own size, so that its vgs matches the replica
-xmc vg vc dm vss sg13_lv_nmos w=60u ng=15 as=12p ad=12p ps=70u pd=70u l=0.13u
-* 7.5u replica cascode at an eighth of the master's current, the same density
+* 120u x 0.13u, a quarter of a 480u tail at the same finger width; at an
+* eighth the gate line took 2.3 ns after the boost to reach 95% of its
+* current at slow, -40 c, and bias_start read 5.2 ns
+xmr dm vg vss vss sg13_lv_nmos w=120u ng=30 as=24p ad=22.8p ps=140u pd=131.4u l=0.13u
+* 120u cascode, the master's own size, so that its vgs matches the replica
+xmc vg vc dm vss sg13_lv_nmos w=120u ng=30 as=24p ad=22.8p ps=140u pd=131.4u l=0.13u
+* 7.5u replica cascode at an eighth of the master's current, the same
+* density as the 120u cascode
 xmcr vc vc ea vss sg13_lv_nmos w=7.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u l=0.13u
 * about 57 ohm in parallel average the four drains; the capacitor
 * takes out the swing
@@ -160,7 +163,8 @@ xcea ea vss cap_cmim w=26u l=26u
 * boost: a replica master at the steered current sets vgr, and a follower
 * lifts the gate line to it within a nanosecond of enable; it idles at
 * about 40u once the line is there
-* 7.5u replica master, an eighth of the master
+* 7.5u replica master at an eighth of the master's current, the same
+* density
 xqr vgr vgr vss vss sg13_lv_nmos w=7.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u l=0.13u
 * 19.2u x 0.3u, 50u into the level shift, so gb is up within half a
 * nanosecond
@@ -189,9 +193,13 @@ xrcm vcm vss vss rppd w=1u l=13.6u
 * amplitude loop: an integrator on det against vset into vi, with its zero
 * in a resistor in series with the capacitor
 * vi has no clamp of its own: a follower clamp leaked enough through its
-* drain voltage to hold the detector several percent under vset, and from
-* ground the integrator reaches the steering's edge within a few nanoseconds
-* 19.4u x 19.4u, about 0.75 pf
+* drain voltage to hold the detector several percent under vset, and one
+* at 0.8 of vcm held it 5 to 13% under
+* 19.4u x 19.4u, about 0.75 pf: 0.25 pf with a 4 kohm zero settled the
+* loop faster where the pairs had headroom, but the steering pair's gate
+* then took vi up by 0.4 v with the steering tail at enable (bias_start
+* 6.4 ns at slow), and a hold of vi over that edge left band 3 at slow,
+* -40 c without the start-up cut that had bounded its envelope
 xci vci vss cap_cmim w=19.4u l=19.4u
 * 1 kohm zero
 xrci vi vci vss rppd w=1u l=3.4u
@@ -251,9 +259,15 @@ xnlb vdd vlim nltp vss sg13_lv_nmos w=160u ng=40 as=31.6p ad=30.4p ps=183.8u pd=
 * 16u mirror from the nmos pair into the common diode
 xpld pl pl vdd vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 xplc nl pl vdd vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
-* 16u diode; 24u and 3u sinks take 1.5 times its current from the tails
+* 16u diode; 48u and 3u sinks take three and 0.19 times its current from
+* the steering tails
 xnld nl nl vss vss sg13_lv_nmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
-xnls stn nl vss vss sg13_lv_nmos w=24u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u l=0.13u
+* 4.8u x 0.5u of the nmos line, a 60u dead zone: the pairs in weak
+* inversion pass 15 to 50u to the vlim side with det at vset, which stole
+* several percent of the maximum at the regulated amplitude; the diode
+* now conducts only above 60u, about 1.2 vref
+xnldz nl vbn vss vss sg13_lv_nmos w=4.8u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u l=0.5u
+xnls stn nl vss vss sg13_lv_nmos w=48u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u l=0.13u
 xnlr rtn nl vss vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
 xnlq qtn nl vss vss sg13_lv_nmos w=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u l=0.13u
 

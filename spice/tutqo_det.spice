@@ -26,10 +26,16 @@ xdetsw det en dets vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xrefsw dref en refs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xstrsw dref en strs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* keepers, about 0.2u each, hold det and dref near their operating points in
-* power-down, so that both settle within a nanosecond of enable
+* keepers hold det and dref near their operating points in power-down, so
+* that both settle within a nanosecond of enable
+* det keeper, about 0.25u
 xdetkeep det vbn vss vss sg13_lv_nmos w=0.16u l=4u ng=1 as=0.054p ad=0.054p ps=0.98u pd=0.98u
-xrefkeep dref vbn vss vss sg13_lv_nmos w=0.16u l=4u ng=1 as=0.054p ad=0.054p ps=0.98u pd=0.98u
+* dref keeper, about 0.8u: the string's pmos source keeps about 0.5u in
+* power-down (the copy of the bias line's keeper) and pours it into dref;
+* at 0.25u that lifted dref to vdd, and vref then overshot 40% and took
+* 20 ns to settle after enable; 1.25u cost 1.9 ua of power-down current at
+* fast, 125 c, and 0.8u about 1.1 ua
+xrefkeep dref vbn vss vss sg13_lv_nmos w=0.16u l=1.2u ng=1 as=0.054p ad=0.054p ps=0.98u pd=0.98u
 
 * hold capacitor, bottom plate on vdd so that det follows supply steps as
 * dref does; ripple near 1.5% of det - dref at 100 ua

@@ -13,8 +13,10 @@ xdut vdd 0 en clk ibias vtune band0 band1 outp outn ready
 + c1p c1n c2p c2n c3p c3n c4p c4n tutqo
 xload outp outn vload 0 divider_load
 
-* equal kicks in the mode-3 pattern once the tails are up
-vkick kick 0 pwl(0 0 8.5n 0 8.505n 1 8.525n 1 8.53n 0)
+* equal kicks in the mode pattern at 4.5 ns, once the tails are near their
+* start-up maximum and before the cores' own start-up has grown at typical;
+* at 8.5 ns the cores already oscillated in phase at full amplitude
+vkick kick 0 pwl(0 0 4.5n 0 4.505n 1 4.525n 1 4.53n 0)
 gk1 c1n c1p kick 0 2m
 gk2 c2n c2p kick 0 2m
 gk3 c3p c3n kick 0 2m

@@ -137,9 +137,9 @@ Runs too long for CI are make targets whose records, failures included, are comm
 
 EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock, holds charge high for three cycles after that, and enables the buffer once READY is synchronized.
 
-The tail current is set by two cascaded loops. The inner loop is a master transistor at an eighth of a tail whose drain a replica cascode holds at the tails' averaged drain voltage, so the four tails carry eight times the master's current whether they run saturated or in triode. A follower lifts the tail gate line to a replica of the master within a few nanoseconds of enable. The master's current comes from a steering pair that splits the start-up maximum, a band-switched set of copies of a 400 uA PMOS line of its own, between the master and ground. At DC with the tails' drains at 0.4 V the maximum is 3.0 mA a tail at slow, -40 C to 4.7 mA at fast, 125 C in band 0 and 9.6 mA at slow, 125 C in band 3, and a floor of about 0.8 mA a tail always remains. The copies' output conductance makes the maximum rise with the supply, and the maximum does not follow temperature by design.
+The tail current is set by two cascaded loops. The inner loop is a master transistor at a quarter of a tail whose drain a replica cascode holds at the tails' averaged drain voltage, so the four tails carry four times the master's current whether they run saturated or in triode. A follower lifts the tail gate line to a replica of the master within a few nanoseconds of enable. The master's current comes from a steering pair that splits the start-up maximum, a band-switched set of copies of a 400 uA PMOS line of its own, between the master and ground. At DC with the tails' drains at 0.4 V the maximum is 3.0 mA a tail at slow, -40 C to 4.7 mA at fast, 125 C in band 0 and 9.6 mA at slow, 125 C in band 3, and a floor of about 0.8 mA a tail always remains. The copies' output conductance makes the maximum rise with the supply, and the maximum does not follow temperature by design.
 
-The amplitude loop is an integrator (a PMOS and an NMOS transconductor in parallel, so that one of them has headroom at every corner) that compares the detector output with vset, one Vref (about 0.2 V) above the detector's matched reference, and drives the steering pair's gate. A limit from the detector at 16/12 of Vref steals from the steering tails directly, so the start-up envelope is cut without waiting for the integrator. The comparator trips at 9.1/12 of Vref, which keeps its static trip at 0.80 of the final amplitude or above at both temperature ends. The loops and their failures on the way are described in doc/failures.rst ("Amplitude control as two cascaded loops").
+The amplitude loop is an integrator (a PMOS and an NMOS transconductor in parallel, so that one of them has headroom at every corner) that compares the detector output with vset, one Vref (about 0.2 V) above the detector's matched reference, and drives the steering pair's gate. A limit from the detector at 16/12 of Vref steals from the steering tails directly, so the start-up envelope is cut without waiting for the integrator; a 60 uA dead zone on its mirror keeps it from stealing below about 1.2 Vref. The string that sets Vref is fed from a copy of the PMOS line, and a keeper of about 0.8 uA on the detector's reference holds it at its operating point in power-down, so Vref is settled within a few nanoseconds of enable. The comparator trips at 9.1/12 of Vref, which keeps its static trip at 0.80 of the final amplitude or above at both temperature ends. The loops and their failures on the way are described in doc/failures.rst ("Amplitude control as two cascaded loops", "Reference string lifted to VDD in power-down" and "Amplitude loop after the reference repair").
 
 ## Use
 
