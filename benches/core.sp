@@ -49,6 +49,14 @@ it4 c4n c4p dc 0 ac 1
 
 .control
 * tails at the start-up maximum
+* a 1 gohm shunt on every node for this operating point only: with the
+* bias of the quarter-size master the operating point at typical, 125 c
+* failed under gmin and source stepping at the project's 1 tohm (and at
+* slow, 125 c under 10 gohm); with 1 gohm it converges at all six points
+* and start_margin moves by under 0.004% where both converge (runs outside
+* CI, design failures); the reset before the second analysis restores the
+* project's options
+option rshunt=1e9
 op
 let tail = (i(va1) + i(va2) + i(va3) + i(va4))/4
 let tail_ma = tail*1e3

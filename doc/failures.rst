@@ -900,6 +900,26 @@ quickly there, and the band-3 maximum at -40 C is about 1.7 times the
 regulated current. The loop bench's rows and the lock at slow, -40 C are
 pending with the figures of the CI run.
 
+Core bench operating point with the quarter-size master
+--------------------------------------------------------
+
+Seen in the clean-clone CI run of c77dfcb: the core bench's operating
+point at typical, 125 C failed under dynamic and true gmin stepping and
+source stepping ("timestep too small"), so core_start had no figure there
+and tutqo_core ended SIGNOFF FAIL. The bias of 0d27500 in the same deck
+converged (start_margin 2.2012).
+
+Cause: not traced to one node; the operating point of the bias's loops in
+the core bench (charge high, no oscillation) is hard to reach, and a
+shunt of 10 GOhm let typical, 125 C converge but not slow, 125 C.
+
+Fix: the core bench sets a 1 GOhm shunt for its operating point only. Runs
+outside CI of the CI decks with that shunt converged at all six points;
+start_margin read 2.19677 at typical, 125 C, and where both converge it
+moved by under 0.004% (3.57395 to 3.57384 at typical, -40 C, 4.84153 to
+4.84141 at fast, -40 C, 2.63867 to 2.63859 at slow, -40 C, 2.88284 to
+2.88279 at fast, 125 C and 1.65175 to 1.65171 at slow, 125 C).
+
 Duplicate instance name in the bias
 -----------------------------------
 
