@@ -8,8 +8,9 @@ the plan's review (DR1 to DR11) are from schematic simulations of the first
 cut; those of the first cut's review (DR12 to DR20) are from the CI
 sign-off of commit 502150c, on the extracted core with the other blocks as
 schematics, unless the row names another run. The review of the corners
-and the model (DR22 to DR32) quotes runs outside CI on the extracted core
-of the revision that added these rows, named in each row.
+and the model (DR22 to DR32) quotes the clean-clone CI sign-off of commit
+c77dfcb (extracted core, the other blocks as schematics) unless the row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +171,12 @@ cut's sign-off on the schematic.
        the detector ramp trips at 0.86 to 0.89 of the final amplitude.
      - det - dref against Vref (loop_error_pct) and the trip ratio printed
        by the wake and lock benches; rows ready_early and lock_ready
-     - In the sign-off of CI: at typical det - dref lies within 2.1% of Vref and READY rises at 1.29 of the final amplitude, after the start-up overshoot, so the 0.80 to 0.95 window is not met. At slow, -40 C the loop limit-cycles (error -25%) and READY falls again; at slow, 125 C in band 3 the detector stays at 137 mV against 214 mV. The typical wake outside CI on the revision that added DR22 to DR32 reads the same (READY at 1.30 of the final amplitude) and is now refused, because its detector still falls 3.0% of Vref a nanosecond in the final window.
+     - Superseded by the two cascaded loops (DR22 to DR32). In the CI run of
+       c77dfcb the loop error in the wakes' final window is -0.58%
+       (typical), -2.59% (slow) and +2.67% (fast, 125 C), READY rises once
+       in every wake at 1.15, 1.10 and 1.06 of the final amplitude, and at
+       slow, 125 C in band 3 the detector reaches Vref in nine of ten lock
+       samples (READY at 1.008 to 1.030 of final).
    * - DR13
      - The start-up maximum came from a saturated replica: 4.3 mA at slow,
        -40 C against 12.7 mA at fast, 125 C.
@@ -184,7 +190,13 @@ cut's sign-off on the schematic.
      - the start-up maximum of each tail printed by the bias bench; the
        start margin of the drawn core (row core_start); lock rows;
        vce_peak
-     - The bias bench gives 4.37 mA at typical, 4.61 mA at slow and 4.11 mA at fast, within 6% of typical, and core_start is met at every corner (1.25 at slow, 125 C). The 1.3 times margin is not met, and in the lock bench at slow, 125 C the tails stay clamped near 5.6 mA below the regulated amplitude. Under mismatch the tail current at the kick spread from 3.6 to 5.0 mA at slow, -40 C. The typical wake outside CI on the revision that added DR22 to DR32 reads 5.51 mA a tail at the envelope peak.
+     - Superseded by the band-switched maximum (DR22). In the CI run of
+       c77dfcb the bias bench reads 3.62 mA (typical), 2.83 mA (slow) and
+       4.84 mA (fast) a tail in band 0 at the end of charge; core_start
+       read 1.652 to 4.842 at five of its six points, and the sixth
+       (typical, 125 C) gave no operating point, which the core bench's
+       shunt of 28344fb mends (design failures, "Core bench operating point
+       with the quarter-size master").
    * - DR14
      - A fixed start-up current held until charge falls overshot cold and
        hot, and the loop was too slow to catch the envelope.
@@ -199,7 +211,10 @@ cut's sign-off on the schematic.
      - the peak-over-final envelope printed by the wake and lock benches;
        wake at fast, 1.32 V, -40 C, band 0 (vce_peak) and lock at slow,
        1.08 V, 125 C, band 3
-     - Envelope 1.46 at typical. A 6.1 mA maximum stopped ngspice in the overshoot at every corner and was lowered to 4.4 mA; at fast, 125 C ngspice still stops at 19.5 ns, and at fast, -40 C READY falls again at 13.5 ns. Outside CI on the revision that added DR22 to DR32: envelope 1.454 at typical, and at fast, -40 C READY falls again at 14.1 ns.
+     - Superseded by the limit and the loops (DR22, DR23). In the CI run of
+       c77dfcb the envelope is 1.213 (typical), 1.239 (slow, -40 C), 1.138
+       (fast, 125 C), 1.405 (fast, 27 C) and 1.574 (fast, -40 C), READY
+       rises once in every wake, and ngspice runs every wake through.
    * - DR15
      - The bias lines rebuilt from their rails at every enable, 9.7 ns at
        slow, -40 C against 5 ns.
@@ -302,31 +317,40 @@ cut's sign-off on the schematic.
        0.42 V differential with READY never rising.
      - blocking
      - Built as two bounds. The start-up maximum is a band-switched set of
-       copies of a 400 uA PMOS line (3.5 to 5.4 mA a tail in band 0 and
-       11.3 mA at slow, 125 C in band 3 at DC), and a limit from the
-       detector at 16/12 of Vref steals from the steering tails at once.
-       The maximum does not follow temperature: a resistor-ratio reference
-       that did went the wrong way across process.
+       copies of a 400 uA PMOS line (3.0 to 4.7 mA a tail in band 0 and
+       9.6 mA at slow, 125 C in band 3 at DC), and a limit from the
+       detector at 16/12 of Vref steals from the steering tails at once,
+       with a 60 uA dead zone so that it takes nothing at the regulated
+       amplitude. The maximum does not follow temperature: a resistor-ratio
+       reference that did went the wrong way across process, and a
+       maximum raised 1.15 or 1.27 times stopped ngspice in the saturated
+       cores (design failures, "Amplitude loop after the reference
+       repair").
      - lock rows at slow, 125 C; tail current at the envelope peak
        (tail_peak_ma) and peak over final (envelope) printed by the wake
        and lock benches
-     - Outside CI on this revision, wake runs with the extracted core
-       (design failures, "Amplitude control as two cascaded loops"); the
-       sign-off figures are in the README results.
+     - At slow, 125 C in band 3 nine of ten lock samples read at most
+       0.50 deg, amplitude ratio at least 0.992 and READY once; sample 8 is
+       refused (the detector moves 1.03% of Vref a nanosecond). Envelope
+       1.213 at typical, 1.239 at slow, -40 C, 1.138 at fast, 125 C, 1.405
+       at fast, 27 C and 1.574 at fast, -40 C, over the 1.5 bound there. At
+       slow, -40 C in band 3 the maximum is about 1.7 times the regulated
+       current and the lock samples ring (row lock_phase in pending).
    * - DR23
      - At fast, -40 C the loop pulled a 2.18 times envelope down to 0.68 of
        its final value, and READY rose at 10.8 ns and fell at 14.2 ns.
      - blocking
      - The amplitude loop acts on the light integrator node vi (0.75 pF
        with a 1 kOhm zero) through a steering pair, and the tail line
-       follows an inner loop, so the loop settles within nanoseconds
-       rather than tens of nanoseconds. The wake and lock benches print
-       the lowest envelope after READY first rises and the number of READY
-       rises.
+       follows an inner loop. The wake and lock benches print the lowest
+       envelope after READY first rises and the number of READY rises.
      - wake at fast, -40 C; loop_stability
-     - Outside CI on this revision, wake runs with the extracted core
-       (design failures, "Amplitude control as two cascaded loops"); the
-       sign-off figures are in the README results.
+     - At fast, -40 C READY rises once at 9.51 ns; the envelope is 1.574
+       and its lowest point after READY 0.892 of final, and the loop rings
+       by about 5% with a period near 8 ns before the final window, where
+       the detector moves 0.03% of Vref a nanosecond. loop_stability is
+       pending (the step is refused at typical and fast, 23.9% overshoot
+       at slow).
    * - DR24
      - The wake at fast, 1.32 V, 125 C stopped with "timestep too small" at
        11.4 ns under the project's options.
@@ -354,15 +378,15 @@ cut's sign-off on the schematic.
        READY fell: the string dipped, the fast sink pulled the gate line
        down 62 mV, and the 5 uA integrator had not restored it 8 ns later.
      - major
-     - Built: an inner loop (the master at an eighth of a tail, whose
+     - Built: an inner loop (the master at a quarter of a tail, whose
        drain follows the tails' averaged drain) holds the tail current,
        the bases stay at VDD, the reference taps are tied to dref by
        capacitors, and the limit reads only the detector against the
        string, which both follow the supply.
      - make modes (vdd_step)
-     - Outside CI on this revision, typical wake with VDD stepped from 1.2
-       to 1.08 V at 18 ns: READY stayed high and the detector recovered
-       within 2 ns. make modes was not run again on this revision.
+     - Outside CI on f24db1c, typical wake with VDD stepped from 1.2 to
+       1.08 V at 18 ns: READY stayed high and the detector recovered within
+       2 ns. make modes (vdd_step) was not run on c77dfcb.
    * - DR27
      - The loop bench stepped IBIAS while the detector was still 22 to
        45 mV off, so overshoot_pct read -100.
@@ -372,16 +396,21 @@ cut's sign-off on the schematic.
        (settled_before_step_ns), and has a test of an unsettled trace that
        must fail.
      - loop_stability at every corner
-     - Outside CI on this revision the step is refused at typical, slow and
-       fast (detector 13.5%, 13.5% and 5.3% under Vref at 30 ns).
+     - The step is refused at typical and fast (detector 3.4% and 3.9% over
+       Vref at 30 ns); at slow the detector held within 2% for 14 ns and
+       the overshoot reads 23.9%.
    * - DR28
      - With a bias that regulates band 3 at slow, 125 C, buf_en rose at
        21.1 ns, after the lock bench's window had opened.
      - minor
      - The lock bench runs to 23.5 ns, so its window opens a nanosecond
-       after such a buf_en; the measurement refuses a later one.
+       after such a buf_en; the measurement refuses a later one. Its kick
+       moved from 8.5 to 5.25 ns, since the faster bias started the cores
+       at slow, -40 C before 8.5 ns.
      - lock rows at slow, 125 C
-     - In the CI of this revision.
+     - buf_en rises near 17.1 ns at slow, 125 C; the tails sit within 5% of
+       their start-up maximum in the half nanosecond before the kick at
+       every sample, and the cores are under a millivolt before it.
    * - DR29
      - At 7.8 mA a core the two-emitter npn13G2 runs past its
        high-injection knee (ikf 4.5 mA at Nx = 2).
@@ -391,22 +420,26 @@ cut's sign-off on the schematic.
        at the swing's peak one device takes the whole tail on its two
        emitters.
      - core bench at slow, 125 C, band 3
-     - Outside CI on this revision: 2.0 mA an emitter at the 4.0 mA DC
-       start-up maximum at slow, 125 C. At the 7.8 mA that band 3 needs
-       there it would be 3.9 mA, past the 3 mA of the model's range.
+     - Outside CI on the revision that added this row: 2.0 mA an emitter
+       at the 4.0 mA DC start-up maximum at slow, 125 C. The lock at slow,
+       125 C now regulates near 8.1 mA a tail (tail_peak_ma), about 4 mA
+       an emitter at the swing's peak, past the 3 mA of the model's range.
    * - DR30
      - The replica set the start-up maximum at DC, while the swing lifts the
        common emitter, so the tails carry more in oscillation than the
        replica says.
      - major
-     - Built: the cascoded master at an eighth of a tail, whose replica
+     - Built: the cascoded master at a quarter of a tail, whose replica
        cascode sits at the tails' averaged drain voltage, so the tails
-       carry eight times its current in triode as well. The wake and lock
-       benches print the tail current at the envelope peak (tail_peak_ma).
-     - tail current at the kick and at the envelope peak
-     - Outside CI on this revision, wake runs with the extracted core
-       (design failures, "Amplitude control as two cascaded loops"); the
-       sign-off figures are in the README results.
+       carry four times its current in triode as well; at an eighth the
+       line took 2.3 ns after the boost to reach 95% at slow, -40 C. The
+       wake and lock benches print the tail current at the envelope peak
+       (tail_peak_ma).
+     - tail current at the kick and at the envelope peak; bias_start
+     - bias_start 3.00 ns (typical), 4.15 ns (slow) and 2.96 ns (fast); the
+       bias bench reads 3.62, 2.83 and 4.84 mA a tail at the end of
+       charge. tail_peak_ma 3.98 (typical), 3.08 (slow) and 5.34 mA (fast,
+       125 C) in the wakes.
    * - DR31
      - With the trip at 9/12 of Vref READY falls between 0.86 and 0.91 of
        the final amplitude, while the detector law puts its static trip at
@@ -419,7 +452,13 @@ cut's sign-off on the schematic.
        at 0.80 or above by the row static_trip. The bias is unchanged.
      - static_trip at the slow and fast corners, -40 C and 125 C;
        trip_ratio; READY rises once in every wake and lock run
-       (ready_rises)
+       (ready_rises). In the CI run of c77dfcb: static_trip 0.806 and
+       0.8025 at slow and fast, -40 C and 0.817 and 0.811 at 125 C;
+       trip_ratio 0.866, 0.866, 0.893 and 0.887. trip_ratio had read 0.9565
+       at slow, -40 C in the run of 785e821, because the string's keeper
+       current lifted dref to VDD in power-down and Vref came down over
+       25 ns after enable; a dref keeper of about 0.8 uA holds it now
+       (design failures, "Reference string lifted to VDD in power-down").
      - Runs of the detector bench with signoff sim on this revision,
        schematic: the static trip is 0.8030 (slow), 0.8023 (fast) and
        0.8026 (typical) at -40 C, and 0.8141, 0.8096 and 0.8120 at 125 C.
@@ -437,13 +476,14 @@ cut's sign-off on the schematic.
        window read a moving amplitude.
      - blocking
      - Built: the integrator node is light (0.75 pF) and its
-       transconductors carry 60 uA (PMOS) and 60 uA (NMOS), so the loop
-       settles within the wake bench's window at the corners run outside
-       CI, with a static error of up to about 6% where the steering runs
-       near its maximum. The wake and lock measurements refuse a final
-       window in which the detector moves by more than 1% of Vref a
-       nanosecond.
+       transconductors carry 60 uA (PMOS) and 60 uA (NMOS). The wake and
+       lock measurements refuse a final window in which the detector moves
+       by more than 1% of Vref a nanosecond.
      - wake, lock and loop benches; en_rerun in make modes
-     - Outside CI on this revision, wake runs with the extracted core
-       (design failures, "Amplitude control as two cascaded loops"); the
-       sign-off figures are in the README results.
+     - Loop error in the wakes' final window: -0.58% (typical), -2.59%
+       (slow) and +2.67% (fast, 125 C), the detector moving 0.35, 0.34 and
+       0.12% of Vref a nanosecond. In the loop bench the integrator still
+       takes more than 20 ns to cross the steering's flat part after the
+       start-up wind-down at typical and fast; the attempts at a faster
+       loop are in the design failures ("Amplitude loop after the
+       reference repair"). make modes was not run on c77dfcb.

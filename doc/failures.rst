@@ -920,6 +920,30 @@ moved by under 0.004% (3.57395 to 3.57384 at typical, -40 C, 4.84153 to
 4.84141 at fast, -40 C, 2.63867 to 2.63859 at slow, -40 C, 2.88284 to
 2.88279 at fast, 125 C and 1.65175 to 1.65171 at slow, 125 C).
 
+Lock kick after the faster bias
+-------------------------------
+
+Seen in the clean-clone CI run of f24db1c: the lock posts refused all ten
+samples at slow, -40 C, since the tails still moved in the half nanosecond
+before the kick at 8.5 ns (for example 9.6 to 8.07 mA); the cores had
+already started from their own noise and oscillated at full amplitude
+there, and the envelope read the loop's response instead of a start from
+unequal tank voltages.
+
+Cause: the rebuilt bias reaches its start-up maximum within about 4 ns of
+enable, and in band 3 at slow, -40 C the cores grow from a millivolt to
+0.9 V between 5.5 and 7 ns.
+
+Fix: the kick is at 5.25 ns. Runs outside CI on the CI decks (slow, -40 C
+and 125 C) showed the tails within 1% of their value over the half
+nanosecond before it and the cores under a millivolt; in the clean-clone
+CI run of c77dfcb every sample passed the tail check, which the lock post
+makes before it reads the final window; nine samples at 125 C read at most
+0.50 deg, and the samples at -40 C are refused for the loop's ringing (row
+lock_phase in pending). The kicks of mode3 and mode4 in make modes
+moved from 8.5 to 4.5 ns for the same reason; make modes was not run on
+this revision.
+
 Duplicate instance name in the bias
 -----------------------------------
 
