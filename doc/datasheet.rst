@@ -186,7 +186,7 @@ sequencer" is the OpenROAD flow.
 
 .. characteristics: begin, written by doc/datasheet.py
 
-.. list-table:: Configuration tutqo, sign-off run of 22285a6, verdict OPEN
+.. list-table:: Configuration tutqo, sign-off run of 28344fb, verdict OPEN
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -201,22 +201,22 @@ sequencer" is the OpenROAD flow.
      - Status
    * - main_typical
      - largest phase difference between cores after wake-up, whole macro
-     - not reported
-     - not reported
-     - not reported
+     - 0.0002288 (typical, 27 C)
+     - 0.0002288 (typical, 27 C)
+     - 0.0002288 (typical, 27 C)
      - deg
      - at most 10
      - extracted core, schematic rest
-     - no value
+     - met
    * - main
      - largest phase difference between cores after wake-up, whole macro
-     - not reported
-     - not reported
-     - not reported
+     - 0.0002288 (typical, 27 C)
+     - 0.0002288 (typical, 27 C)
+     - 0.001059 (slow, -40 C)
      - deg
      - at most 10
      - extracted core, schematic rest
-     - no value
+     - met
    * - tune_low
      - lowest frequency, band 3 at the lowest tuning voltage
      - not reported
@@ -273,22 +273,22 @@ sequencer" is the OpenROAD flow.
      - no value
    * - wake_time
      - enable to ready
-     - not reported
-     - not reported
-     - not reported
+     - 9.53 (fast, 125 C)
+     - 9.631 (typical, 27 C)
+     - 9.885 (slow, -40 C)
      - ns
      - at most 20
      - extracted core, schematic rest
-     - no value
+     - met
    * - ready_early
      - core amplitude when ready rises, as a share of its final value
-     - not reported
-     - not reported
-     - not reported
+     - 1.063 (fast, 125 C)
+     - 1.153 (typical, 27 C)
+     - 1.153 (typical, 27 C)
      -
      - at least 0.7
      - extracted core, schematic rest
-     - no value
+     - met
    * - out_swing
      - differential output peak to peak into the next-stage load, worst tuning point
      - not reported
@@ -300,40 +300,40 @@ sequencer" is the OpenROAD flow.
      - no value
    * - vce_peak
      - peak collector-emitter voltage of every npn13G2, wake-up to power-down
-     - not reported
-     - not reported
-     - not reported
+     - 1.33 (fast, 125 C)
+     - --
+     - 1.331 (fast, -40 C)
      - V
      - at most 1.5
      - extracted core, schematic rest
-     - no value
+     - met
    * - pd_current
      - supply current in power-down, clock running
-     - 8.581 (fast, 125 C)
+     - 9.569 (fast, 125 C)
      - --
-     - 8.581 (fast, 125 C)
+     - 9.569 (fast, 125 C)
      - uA
      - at most 10
      - extracted core, schematic rest
      - met
    * - idd_active
      - supply current with the buffer on
-     - not reported
-     - not reported
-     - not reported
+     - 19.98 (typical, 27 C)
+     - 19.98 (typical, 27 C)
+     - 19.98 (typical, 27 C)
      - mA
      - at most 32
      - extracted core, schematic rest
-     - no value
+     - met
    * - bias_start
      - enable to every tail current within 5% of its final value
-     - 3.123 (typical, 27 C)
-     - 3.123 (typical, 27 C)
-     - 6.162 (slow, -40 C)
+     - 2.96 (fast, 125 C)
+     - 2.999 (typical, 27 C)
+     - 4.146 (slow, -40 C)
      - ns
      - at most 5
      - extracted core, schematic rest
-     - missed
+     - met
    * - loop_stability
      - overshoot of the detector output after a 10% step of IBIAS, settled macro
      - not reported
@@ -345,9 +345,9 @@ sequencer" is the OpenROAD flow.
      - no value
    * - model_freq
      - model frequency against the transistors, worst of three tuning points
-     - 0.01575 (typical, 27 C)
-     - 0.01575 (typical, 27 C)
-     - 0.2238 (fast, 125 C)
+     - 0.06253 (typical, 27 C)
+     - 0.06253 (typical, 27 C)
+     - 0.3632 (fast, 125 C)
      - %
      - at most 0.5
      - Verilog-A model and schematic
@@ -471,11 +471,20 @@ sequencer" is the OpenROAD flow.
      - met
    * - trip_ratio
      - tone amplitude where READY rises over the amplitude where det - dref reaches Vref, rising ramp
-     - 0.8598 (fast, -40 C)
+     - 0.8656 (slow, -40 C)
      - --
-     - 0.8847 (slow, 125 C)
+     - 0.893 (slow, 125 C)
      -
      - at least 0.8, at most 0.95
+     - detector, comparator and bias
+     - met
+   * - static_trip
+     - tone amplitude where READY rises on a ramp of 0.025% of the final amplitude a nanosecond, over the amplitude where det - dref reaches Vref
+     - 0.8025 (fast, -40 C)
+     - --
+     - 0.8168 (slow, 125 C)
+     -
+     - at least 0.8
      - detector, comparator and bias
      - met
    * - model_low
@@ -489,7 +498,7 @@ sequencer" is the OpenROAD flow.
      - met
    * - model_high
      - highest frequency of the model, band 0 at 0.9 V
-     - 19.76 (slow, -40 C)
+     - 19.77 (slow, -40 C)
      - 20.35 (typical, 27 C)
      - 20.73 (fast, 125 C)
      - GHz
@@ -498,9 +507,9 @@ sequencer" is the OpenROAD flow.
      - met
    * - model_overlap
      - smallest overlap of adjacent coarse bands in the model
-     - -17.14 (fast, 125 C)
-     - 202.8 (typical, 27 C)
-     - 202.8 (typical, 27 C)
+     - -14.61 (fast, 125 C)
+     - 202.3 (typical, 27 C)
+     - 202.3 (typical, 27 C)
      - MHz
      - at least 0
      - Verilog-A model
@@ -508,22 +517,16 @@ sequencer" is the OpenROAD flow.
 
 Rows of tutqo that lack figures in this run, with the reason that the run gives:
 
-- main_typical: 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- main: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- tune_low: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
-- tune_high: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
-- tune_overlap: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
-- lock_phase: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
-- lock_start: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
-- lock_ready: 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in...
-- wake_time: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- ready_early: 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- out_swing: 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V
-- vce_peak: 3 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.408046610504196e-8 before the end of th...
-- idd_active: 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore....
-- loop_stability: 3 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is -13.5% off vref 0.5 ns before the step at 30.00 ns, so it ...
+- tune_low: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- tune_high: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- tune_overlap: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- lock_phase: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
+- lock_start: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
+- lock_ready: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
+- out_swing: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- loop_stability: 2 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is 3.4% off vref 0.5 ns before the step at 30.01 ns, so it he...
 
-.. list-table:: Configuration tutqo_core, sign-off run of 22285a6, verdict PASS
+.. list-table:: Configuration tutqo_core, sign-off run of 28344fb, verdict PASS
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -538,9 +541,9 @@ Rows of tutqo that lack figures in this run, with the reason that the run gives:
      - Status
    * - core_start
      - negative conductance of the extracted cores over the mode-1 tank loss at the start-up tail current, band 3, lowest tuning voltage
-     - 1.254 (slow, 125 C)
-     - 2.835 (typical, -40 C), 2.25 (typical, 125 C)
-     - 3.615 (fast, -40 C)
+     - 1.652 (slow, 125 C)
+     - 3.574 (typical, -40 C), 2.197 (typical, 125 C)
+     - 4.841 (fast, -40 C)
      -
      - at least 1
      - extracted core, schematic rest
@@ -667,10 +670,11 @@ the bias_start row.
 .. figure:: wake_typical.png
    :alt: wake-up at typical
 
-   The typical wake run of the CI sign-off at commit 5d9798a on the extracted
-   core, drawn by ``make plot`` (doc/plot_wake.py). The four cores'
-   differential voltages lie on top of each other, the start-up overshoot
-   decays under the amplitude loop, and READY rises 9.7 ns after EN.
+   The typical wake run of the CI sign-off at commit 28344fb on the extracted
+   core, drawn by doc/plot_wake.py. The four cores' differential voltages lie
+   on top of each other, the start-up overshoot (1.21 times the final
+   amplitude) decays under the amplitude loop, and READY rises 9.63 ns after
+   EN.
 
 Power-down
 ----------
@@ -757,7 +761,7 @@ in place of the estimated collector and emitter wire loads of the schematic.
 
 .. checks: begin, written by doc/datasheet.py
 
-.. list-table:: Layout checks and planted faults, sign-off run of 22285a6
+.. list-table:: Layout checks and planted faults, sign-off run of 28344fb
    :header-rows: 1
    :widths: 8 22 60 8
 
@@ -775,7 +779,7 @@ in place of the estimated collector and emitter wire loads of the schematic.
      - pass
    * - faults
      - bank_bit0_doubled
-     - caught by spec:model_high: 19.2616 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.159, 1 outside
+     - caught by spec:model_high: 19.2623 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.161, 1 outside
      - pass
    * - drc
      - tutqo_core
@@ -818,54 +822,33 @@ with the reason for the miss.
    * - Row
      - Limit
      - Best figure and reason
-   * - idd_active
-     - at most 32 mA
-     - for the reason of main_typical the typical wake gives no figure in the clean-clone CI run of 22285a6; it read 20.98 mA in the CI run of 572e5d3
-   * - main_typical
-     - at most 10 deg
-     - no figure: in the clean-clone CI run of 22285a6 the typical wake stops with "timestep too small" in a core npn13G2 at 7.7 ns, since the bias netlist lost a duplicate instance name that had made ngspice simulate one switch at another's size (design failures, "Duplicate instance name in the bias"); with the old netlist the same wake ran through outside CI but is refused, its detector falling 3.0% of Vref a nanosecond in the final window (design review DR32); the amplitude loop that settles in time is not built (design failures, "Amplitude control as two cascaded loops")
-   * - main
-     - at most 10 deg
-     - no figure at typical for the reason of main_typical, and at fast, 125 C the run now gets through (abstol, design review DR24) but is refused, its detector moving 1.12% of Vref a nanosecond in the final window; at slow, -40 C it reads 0.00029 deg, wake 9.96 ns, with the loop 26% under Vref (in the clean-clone CI run of 22285a6)
-   * - wake_time
-     - at most 20 ns
-     - for the reason of main; slow, -40 C reads 9.96 ns in the clean-clone CI run of 22285a6
-   * - ready_early
-     - at least 0.7
-     - for the reason of main; slow, -40 C reads 2.32, because the loop has taken the amplitude 26% under Vref by the final window (in the clean-clone CI run of 22285a6)
-   * - vce_peak
-     - at most 1.5 V
-     - no figure at fast at any temperature in the clean-clone CI run of 22285a6: READY falls again at 14.1 ns at -40 C (DR23), and the detector moves 1.12% (125 C) and 2.46% (27 C) of Vref a nanosecond in the final window; the decks printed a peak VCE of 1.33 V at all three temperatures
    * - tune_low
      - at most 18.8 GHz
-     - at fast, -40 C the tune run now gets through its powered-down AC runs (design review DR25) but its post refuses a point whose core amplitude still grows (d1 0.212 V then 0.230 V) in the clean-clone CI run of 22285a6; the other five points gave 17.06 to 18.33 GHz in the CI run of 572e5d3, though read away from the regulated amplitude (design review DR21)
+     - five of six tune runs give no figure in the clean-clone CI run of c77dfcb: at typical and fast, -40 C the post refuses a point whose amplitude still moves (for example 0.4877 V then 0.5086 V at typical), since the tune bench does not wait for the amplitude loop, and at slow, -40 C, slow, 125 C and typical, 125 C the operating points of some of the transients fail under gmin and source stepping, so the post finds no waveform; fast, 125 C reads 18.58 GHz; the tune bench at the regulated amplitude has not been built
    * - tune_high
      - at least 19.45 GHz
-     - for the reason of tune_low; the lowest of the other five is 19.477 GHz at slow, 125 C
+     - for the reason of tune_low; fast, 125 C reads 20.64 GHz in the run of c77dfcb
    * - tune_overlap
      - at least 0 MHz
-     - for the reason of tune_low; the smallest of the other five is 79.9 MHz at typical, 125 C, and the model puts it at -17 MHz at fast (row model_overlap)
+     - for the reason of tune_low; fast, 125 C reads 11.2 MHz in the run of c77dfcb, and the model puts the overlap at -14.6 MHz at fast (row model_overlap)
    * - out_swing
      - at least 0.3 V
-     - for the reason of tune_low; the smallest of the other five is 0.342 V at slow, 125 C
+     - for the reason of tune_low; fast, 125 C reads 0.604 Vpp in the run of c77dfcb
    * - lock_phase
      - at most 10 deg
-     - unmet at slow, 125 C: in band 3 the tails stay clamped at the start-up maximum and the amplitude stops at 0.42 V differential with the detector at 137 mV against a Vref of 214 mV, so READY never rises (CI run of 572e5d3, unchanged in the clean-clone CI run of 22285a6); at slow, -40 C 9 of 10 samples pass and sample 4 is refused, its detector moving 1.09% of Vref a nanosecond in the final window; the bias that regulated band 3 at 125 C in runs outside CI limit-cycled in band 0 and is not built (design failures, "Amplitude control as two cascaded loops")
+     - in the clean-clone CI run of c77dfcb the lock posts refuse all ten samples at slow, -40 C: after the kick at 5.25 ns the band-3 start-up overshoots (detector 36% over Vref) and the loop rings (down to 25% under Vref at 15 ns, period about 8 ns), so the detector still moves 2.3 to 2.9% of Vref a nanosecond in the final window; at -40 C the PMOS transconductor and limit pair lose their headroom as the detector rises, and the band-3 maximum is about 1.7 times the regulated current (design failures, "Amplitude loop after the reference repair", which holds the attempts). At 125 C nine samples read at most 0.50 deg, amplitude ratio at least 0.992 and ready ratio at least 1.008, READY rising once; sample 8 is refused, the detector moving 1.03% of Vref a nanosecond
    * - lock_start
      - at least 0.8
      - for the reason of lock_phase
    * - lock_ready
      - at least 0.7
      - for the reason of lock_phase
-   * - bias_start
-     - at most 5 ns
-     - 6.16 ns at slow, -40 C against 5 ns in the clean-clone CI run of 22285a6: the start-up maximum creeps by about 10% over 5 ns while the replica's sense loop settles; typical 3.12 ns and fast 4.86 ns are met
    * - loop_stability
      - at most 20 %
-     - no figure at any corner in the clean-clone CI run of 22285a6: the loop post refuses the IBIAS step at 30 ns because the detector has not held within 2% of Vref for 2 ns before it (13.5% under Vref at typical), since the landed loop rings with a period of about 25 ns (design review DR27, DR32)
+     - in the clean-clone CI run of c77dfcb the loop post refuses the IBIAS step at typical and fast, where the detector is still 3.4% and 3.9% over Vref at 30 ns while the integrator crosses the steering's flat part after the start-up wind-down; slow held within 2% for 14 ns and reads 23.9% overshoot against 20%; the attempts (a 3 kOhm zero, 0.25 pF with a 4 kOhm zero, a clamp on vi, holds of vi at start-up, the limit into vi) are in the design failures, "Amplitude loop after the reference repair"
    * - model_overlap
      - at least 0 MHz
-     - unmet at fast only: the model puts the overlaps of adjacent bands at -14 to -17 MHz (worst bands 0 and 1) at the amplitude where the detector reaches its reference (typical 203 MHz, slow 200 MHz); against the band-1 transistor runs of the model bench the model reads 0.21% high at 0.2 V and 0.10% high at 0.9 V at fast, which alone moves the overlap by about +21 MHz, so the sign is within the model's error; the tune bench reads +86 MHz there but away from the regulated amplitude (design review DR21)
+     - unmet at fast only: -14.61 MHz in the clean-clone CI run of c77dfcb (typical and slow about 200 MHz), from the model's error at fast of about 0.2% at VTUNE 0.2 V; the tuning work that re-centres the bands has not started
 
 .. list-table:: Parts open
    :header-rows: 1
@@ -874,10 +857,10 @@ with the reason for the miss.
    * - Part
      - State
    * - lock_sweep
-     - make lock-sweep ran (Lock sweep record): at slow, -40 C 49 of 50 samples locked (post figures: phase at most 0.445 deg, amplitude ratio at least 0.994, ready ratio at least 0.972) and one was refused because its tail still moved at the kick, so signoff gives the rows no figure; at slow, 125 C no sample raised READY, for the reason of lock_phase; not run again on this revision, whose bias is unchanged but whose wake and lock measurements now refuse a moving detector
+     - make lock-sweep was not run on the bias of c77dfcb; the Lock sweep record is from the bias before the two cascaded loops
    * - crossings
-     - make crossings ran (Crossings record): bias_start 6.16 ns at slow and cold, the tune bench unsettled at fast with slow passives, and ngspice stopped in a saturated core npn13G2 at 13.8 ns in the wake at fast and hot at low supply; trip_ratio 0.854 to 0.891 and core_start at least 1.73 are met there; not run again on this revision, whose bias is unchanged but whose wake and lock measurements now refuse a moving detector
+     - make crossings was not run on the bias of c77dfcb; the Crossings record is from the bias before the two cascaded loops
    * - mode_changes
-     - make modes ran on the revision before this one (Mode changes record): the amplitude collapses from 0.64 to 0.13 V within 2 ns of the supply step from 1.2 to 1.08 V in RUN and READY falls at 20.6 ns (DR26); the record was not run again on this revision, whose new en_rerun case (EN dropped for 5 ns in RUN) ran alone outside CI at typical: READY once, 9.68 ns after the second rise, loop error -6.4% and detector drift 3.4% of Vref a nanosecond
+     - make modes was not run on the bias of c77dfcb; the Mode changes record is from the bias before the two cascaded loops. A typical wake outside CI on f24db1c with VDD stepped from 1.2 to 1.08 V at 18 ns kept READY high (design failures, "Amplitude control as two cascaded loops")
 
 .. pending: end

@@ -30,30 +30,30 @@ The four cores' active devices and varactors are drawn, checked and extracted, a
 
 ## Results
 
-The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from a clean-clone run of .ci/run on commit 22285a6, which took 40 minutes 4 seconds on eight cores, over the 30-minute aim (see the design review, DR19); its slowest run was the tune bench at fast, -40 C, which now gets through its operating point and takes about 37 minutes. A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
+The tables below are written by `make results` from the reports of the last `signoff run` of each configuration, which `.ci/run` makes on a clean clone; those shown come from a clean-clone run of .ci/run on commit 28344fb with an empty HOME, which took 42 minutes 13 seconds on eight cores, over the 30-minute aim; its slowest runs were the tune bench at fast, -40 C and typical, -40 C (about 26 and 24 minutes in the run of c77dfcb, whose bias is the same) and the wakes (about 10 minutes each). A figure is the worst over the row's corners, temperatures and mismatch samples, and "error" means that at least one run gave no figure. The netlist column says what was simulated: the extracted drawn core with the other blocks as schematics, or the schematic alone.
 
 <!-- results: begin -->
 Configuration tutqo (models), verdict OPEN.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| main_typical | at most 10 deg | 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| main | at most 10 deg | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| tune_low | at most 18.8 GHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
-| tune_high | at least 19.45 GHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
-| tune_overlap | at least 0 MHz | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
-| lock_phase | at most 10 deg | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
-| lock_start | at least 0.8 | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
-| lock_ready | at least 0.7 | 11 of 20 runs gave no value: at slow temp=-40 sample 4, the post of bench lock exited with 1: lock: wave: the detector moves by 1.09% of Vref a nanosecond in... | extracted core, schematic rest | error |
-| wake_time | at most 20 ns | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| ready_early | at least 0.7 | 2 of 3 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| out_swing | at least 0.3 V | 1 of 6 runs gave no value: at fast temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.2119 V then 0.23 V | extracted core, schematic rest | error |
-| vce_peak | at most 1.5 V | 3 of 3 runs gave no value: at fast temp=-40, the post of bench wake exited with 1: wake: wave: ready falls again at 1.408046610504196e-8 before the end of th... | extracted core, schematic rest | error |
-| pd_current | at most 10 uA | 8.5809 uA (at most 10) at fast | extracted core, schematic rest | pass |
-| idd_active | at most 32 mA | 1 of 1 runs gave no value: at typical, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.7e-09, timestep = 1.875e-24: trouble with xdut.xanalog.xcore.... | extracted core, schematic rest | error |
-| bias_start | at most 5 ns | 6.16234 ns (at most 5) at slow; 3 values from 3.1231 to 6.1623, 1 outside | extracted core, schematic rest | fail |
-| loop_stability | at most 20 % | 3 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is -13.5% off vref 0.5 ns before the step at 30.00 ns, so it ... | extracted core, schematic rest | error |
-| model_freq | at most 0.5 % | 0.2238 % (at most 0.5) at fast; 3 values from 0.01575 to 0.2238 | Verilog-A model and schematic | pass |
+| main_typical | at most 10 deg | 0.000228755 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| main | at most 10 deg | 0.00105902 deg (at most 10) at slow; 3 values from 0.00022876 to 0.001059 | extracted core, schematic rest | pass |
+| tune_low | at most 18.8 GHz | 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V | extracted core, schematic rest | error |
+| tune_high | at least 19.45 GHz | 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V | extracted core, schematic rest | error |
+| tune_overlap | at least 0 MHz | 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V | extracted core, schematic rest | error |
+| lock_phase | at most 10 deg | 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| lock_start | at least 0.8 | 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| lock_ready | at least 0.7 | 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in... | extracted core, schematic rest | error |
+| wake_time | at most 20 ns | 9.88461 ns (at most 20) at slow; 3 values from 9.5305 to 9.8846 | extracted core, schematic rest | pass |
+| ready_early | at least 0.7 | 1.06264 (at least 0.7) at fast; 3 values from 1.0626 to 1.1533 | extracted core, schematic rest | pass |
+| out_swing | at least 0.3 V | 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V | extracted core, schematic rest | error |
+| vce_peak | at most 1.5 V | 1.33128 V (at most 1.5) at fast temp=-40; 3 values from 1.3298 to 1.3313 | extracted core, schematic rest | pass |
+| pd_current | at most 10 uA | 9.56926 uA (at most 10) at fast | extracted core, schematic rest | pass |
+| idd_active | at most 32 mA | 19.9787 mA (at most 32) at typical | extracted core, schematic rest | pass |
+| bias_start | at most 5 ns | 4.14592 ns (at most 5) at slow; 3 values from 2.9605 to 4.1459 | extracted core, schematic rest | pass |
+| loop_stability | at most 20 % | 2 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is 3.4% off vref 0.5 ns before the step at 30.01 ns, so it he... | extracted core, schematic rest | error |
+| model_freq | at most 0.5 % | 0.3632 % (at most 0.5) at fast; 3 values from 0.06253 to 0.3632 | Verilog-A model and schematic | pass |
 | seq_bench | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
 | seq_reset | at most 0 | 0 (at most 0) at typical | RTL in Icarus | pass |
 | flow_slack_slow | at least 0 ns | 0.2814 ns (at least 0) at typical | routed sequencer | pass |
@@ -66,20 +66,21 @@ Configuration tutqo (models), verdict OPEN.
 | coil_q3 | at least 13.23, at most 13.77 | 13.5009 (at least 13.23, at most 13.77) at typical | coil model | pass |
 | coil_l4 | at least 158.8 pH, at most 165.2 pH | 162.03 pH (at least 158.8, at most 165.2) at typical | coil model | pass |
 | coil_q4 | at least 6.45, at most 6.71 | 6.58076 (at least 6.45, at most 6.71) at typical | coil model | pass |
-| mode_phase | at most 10 deg | 6.38405e-06 deg (at most 10) at typical | extracted core, schematic rest | pass |
-| trip_ratio | at least 0.8, at most 0.95 | 0.859838 (at least 0.8, at most 0.95) at fast temp=-40; 4 values from 0.85984 to 0.88473 | detector, comparator and bias | pass |
-| model_low | at most 18.8 GHz | 18.7962 GHz (at most 18.8) at fast; 3 values from 17.311 to 18.796 | Verilog-A model | pass |
-| model_high | at least 19.45 GHz | 19.7648 GHz (at least 19.45) at slow; 3 values from 19.765 to 20.726 | Verilog-A model | pass |
-| model_overlap | at least 0 MHz | -17.1409 MHz (at least 0) at fast; 3 values from -17.141 to 202.81, 1 outside | Verilog-A model | fail |
+| mode_phase | at most 10 deg | 6.38377e-06 deg (at most 10) at typical | extracted core, schematic rest | pass |
+| trip_ratio | at least 0.8, at most 0.95 | 0.893041 (at least 0.8, at most 0.95) at slow temp=125; 4 values from 0.86565 to 0.89304 | detector, comparator and bias | pass |
+| static_trip | at least 0.8 | 0.802529 (at least 0.8) at fast temp=-40; 4 values from 0.80253 to 0.81678 | detector, comparator and bias | pass |
+| model_low | at most 18.8 GHz | 18.7963 GHz (at most 18.8) at fast; 3 values from 17.311 to 18.796 | Verilog-A model | pass |
+| model_high | at least 19.45 GHz | 19.7655 GHz (at least 19.45) at slow; 3 values from 19.765 to 20.729 | Verilog-A model | pass |
+| model_overlap | at least 0 MHz | -14.6124 MHz (at least 0) at fast; 3 values from -14.612 to 202.28, 1 outside | Verilog-A model | fail |
 | faults: seq_short_charge | | caught by spec:seq_bench: 43 (at most 0) at typical | | pass |
 | faults: coil_port_swapped | | caught by spec:mode_phase: 180.88 deg (at most 10) at typical | | pass |
-| faults: bank_bit0_doubled | | caught by spec:model_high: 19.2616 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.159, 1 outside | | pass |
+| faults: bank_bit0_doubled | | caught by spec:model_high: 19.2623 GHz (at least 19.45) at slow; 3 values from 19.262 to 20.161, 1 outside | | pass |
 
 Configuration tutqo_core (analog), verdict PASS.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| core_start | at least 1 | 1.25383 (at least 1) at slow temp=125; 6 values from 1.2538 to 3.6147 | extracted core, schematic rest | pass |
+| core_start | at least 1 | 1.65171 (at least 1) at slow temp=125; 6 values from 1.6517 to 4.8414 | extracted core, schematic rest | pass |
 | drc: tutqo_core | | no violation | | pass |
 | lvs: tutqo_core | | 16 devices and 25 ports match | | pass |
 | pex: tutqo_core | | 150.7 fF and 0 resistors of wiring in build/signoff/tutqo_core/netlists/tutqo_core.spice | | pass |
@@ -88,7 +89,7 @@ Configuration tutqo_core (analog), verdict PASS.
 
 ![Wake at typical](doc/wake_typical.png)
 
-The plot is the typical wake run of the CI sign-off at commit 5d9798a, drawn by `make plot` (doc/plot_wake.py) on the extracted core: the four cores' differential voltages lie on top of each other, the start-up overshoot decays under the amplitude loop, and READY rises at 11 ns, 9.7 ns after EN.
+The plot is the typical wake run of the CI sign-off at commit 28344fb, drawn by doc/plot_wake.py (as `make plot` does) on the extracted core: the four cores' differential voltages lie on top of each other, the start-up overshoot (1.21 times the final amplitude) decays under the amplitude loop, and READY rises 9.63 ns after EN.
 
 ![Drawn core](doc/tutqo_core.png)
 
