@@ -31,7 +31,7 @@ va3 e3 t3 0
 va4 e4 t4 0
 
 .control
-save i(va1) i(va2) i(va3) i(va4) v(en) v(charge)
+save i(va1) i(va2) i(va3) i(va4) v(en) v(charge) v(xbias.vset) v(dref)
 tran 2p 12n 0 5p
 meas tran ten when v(en)=0.6 rise=1
 meas tran tcharge when v(charge)=0.6 fall=1
@@ -52,5 +52,12 @@ let start_ns = (last - ten)*1e9
 let charge_ns = (tcharge - ten)*1e9
 echo "start_ns = $&start_ns"
 echo "charge_ns = $&charge_ns"
+
+* reference for the settling figure in meas/bias.tcl
+let vref = v(xbias.vset) - v(dref)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata bias.dat en vref
 .endc
 .end

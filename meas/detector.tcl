@@ -31,15 +31,10 @@ proc detector::peak {t v first last sign} {
     return [expr {$y1 + $slope01 * ($top - $t1) + $curve * ($top - $t0) * ($top - $t1)}]
 }
 
-# one row per period of the tone inside the ramp: centre time, amplitude
-# (half the peak-to-peak of d) and the mean of det - vref
-proc detector::cycles {data} {
+# first and last time that the file marks as ramp
+proc detector::window {data} {
     set t [wave::time $data]
-    set d [wave::column $data d]
-    set det [wave::column $data det]
-    set vref [wave::column $data vref]
     set ramp [wave::column $data ramp]
-
     set inside {}
     foreach ti $t flag $ramp {
         if {$flag > 0.5} {lappend inside $ti}
@@ -47,8 +42,17 @@ proc detector::cycles {data} {
     if {[llength $inside] < 2} {
         error "the file marks no ramp"
     }
-    set from [lindex $inside 0]
-    set to [lindex $inside end]
+    return [list [lindex $inside 0] [lindex $inside end]]
+}
+
+# one row per period of the tone inside the ramp: centre time, amplitude
+# (half the peak-to-peak of d) and the mean of det - vref
+proc detector::cycles {data} {
+    set t [wave::time $data]
+    set d [wave::column $data d]
+    set det [wave::column $data det]
+    set vref [wave::column $data vref]
+    lassign [detector::window $data] from to
 
     set edges [wave::crossings $t $d 0.0 rise $from $to]
     if {[llength $edges] < 3} {
@@ -172,6 +176,24 @@ proc detector::static_figures {data vdd final} {
         static_rate_pct_per_ns [expr {1e-7 * ($high - $low) / ($stop - $start) / $final}]]
 }
 
+# largest excursion of vref from its mean over the ramp, in % of the mean
+proc detector::vref_move {data} {
+    set t [wave::time $data]
+    set vref [wave::column $data vref]
+    lassign [detector::window $data] from to
+    set mean [wave::mean $t $vref $from $to]
+    if {$mean <= 0} {
+        error "vref averages [format %.4g $mean] V over the ramp"
+    }
+    set largest 0.0
+    foreach ti $t value $vref {
+        if {$ti >= $from && $ti <= $to && abs($value - $mean) > $largest} {
+            set largest [expr {abs($value - $mean)}]
+        }
+    }
+    return [expr {100.0 * $largest / $mean}]
+}
+
 if {[file normalize [info script]] eq [file normalize $argv0]} {
     if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
         puts stderr "detector: SIGNOFF_DIR and SIGNOFF_VDD must be set"
@@ -182,12 +204,15 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         set figures [detector::figures $data $env(SIGNOFF_VDD)]
         set slow [wave::read [file join $env(SIGNOFF_DIR) detector_static.dat]]
         set figures [dict merge $figures [detector::static_figures $slow $env(SIGNOFF_VDD) [dict get $figures final_amp_v]]]
+
+        # each ramp against its own mean, the larger excursion kept
+        dict set figures vref_move_pct [expr {max([detector::vref_move $data], [detector::vref_move $slow])}]
     } message]} {
         puts stderr "detector: $message"
         exit 1
     }
     foreach name {trip_ratio final_amp_v trip_amp_v ramp_low ramp_high det_trip_mv trip_mv vref_mv
-        static_trip_ratio static_trip_amp_v static_rate_pct_per_ns} {
+        static_trip_ratio static_trip_amp_v static_rate_pct_per_ns vref_move_pct} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
 }

@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] .. meas wave.tcl]
 source [file join [file dirname [info script]] .. meas detector.tcl]
 source [file join [file dirname [info script]] .. meas loop.tcl]
+source [file join [file dirname [info script]] .. meas bias.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [pwd] build tests meas]
@@ -120,11 +121,14 @@ proc tune_points {frequencies swings} {
 # a detector ramp: d grows from a0 to a1 (differential amplitude) between
 # tramp and the end, det - dref follows gain times the amplitude with a
 # ripple at twice the tone, vref and trip hold still, and ready rises where
-# the amplitude reaches ratio times vref / gain (falls there with swap)
+# the amplitude reaches ratio times vref / gain (falls there with swap);
+# vref carries a triangular bump of bump times its value, width wide at the
+# base and centred on tbump (a negative bump is a dip)
 proc detector_trace {path args} {
     array set p {
         f 19.125e9 step 2e-12 stop 30e-9 tramp 2e-9 a0 0.25 a1 0.65
         gain 0.4 vref 0.2 trip 0.17 ratio 0.86 ripple 0.003 swap 0 vdd 1.2
+        bump 0.0 tbump 16e-9 width 0.2e-9
     }
     array set p $args
     set final [expr {$p(vref) / $p(gain)}]
@@ -146,7 +150,8 @@ proc detector_trace {path args} {
             set ready 0.0
         }
         set ramp [expr {$t >= $p(tramp) ? 1 : 0}]
-        puts $f [format "%.6e %.6e %.6e %.6e %.6e %.4f %d" $t $d $det $p(vref) $p(trip) $ready $ramp]
+        set vref [expr {$p(vref) * (1.0 + $p(bump) * max(0.0, 1.0 - 2.0 * abs($t - $p(tbump)) / $p(width)))}]
+        puts $f [format "%.6e %.6e %.6e %.6e %.6e %.4f %d" $t $d $det $vref $p(trip) $ready $ramp]
     }
     close $f
     return $path
@@ -199,6 +204,64 @@ proc loop_trace {path args} {
             puts $f [format "%.6e %.6e %.6e %.6e" $t $det $vref $ibias]
         }
     }
+    close $f
+    return $path
+}
+
+# a bias start-up: en rises through half of vdd at ten over 60 ps (falls
+# there with swap, and falls again at toff if given), and vref settles on
+# final from final (1 + overshoot) with time constant tau from ten
+proc bias_trace {path args} {
+    array set p {
+        step 5e-12 stop 12e-9 vdd 1.2 ten 1.3e-9 final 0.21 overshoot -1.0
+        tau 0.8e-9 swap 0
+    }
+    array set p $args
+    set f [open $path w]
+    puts $f "time en vref"
+    set count [expr {int(round($p(stop) / $p(step)))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $p(step)}]
+        set share [expr {min(1.0, max(0.0, 0.5 + ($t - $p(ten)) / 60e-12))}]
+        if {$p(swap)} {set share [expr {1.0 - $share}]}
+        if {[info exists p(toff)] && $t >= $p(toff)} {set share 0.0}
+        set after [expr {max(0.0, $t - $p(ten))}]
+        set vref [expr {$p(final) * (1.0 + $p(overshoot) * exp(-$after / $p(tau)))}]
+        puts $f [format "%.9e %.9e %.9e" $t [expr {$p(vdd) * $share}] $vref]
+    }
+    close $f
+    return $path
+}
+
+proc bias_figure {path name} {
+    return [dict get [bias::figures [wave::read $path] 1.2] $name]
+}
+
+# a copy of path without the named column
+proc drop_column {source path name} {
+    set data [wave::read $source]
+    set names [dict get $data names]
+    set keep [lsearch -all -inline -not -exact $names $name]
+    set f [open $path w]
+    puts $f [join $keep " "]
+    set columns [lmap column $keep {wave::column $data $column}]
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        puts $f [join [lmap column $columns {lindex $column $i}] " "]
+    }
+    close $f
+    return $path
+}
+
+# a copy of path with one number of its third row spoilt
+proc spoil {source path} {
+    set f [open $source r]
+    set lines [split [::read $f] "\n"]
+    close $f
+    set row [lindex $lines 3]
+    lset lines 3 [regsub {\d(\S*)$} $row {o\1}]
+    set f [open $path w]
+    puts -nonewline $f [join $lines "\n"]
     close $f
     return $path
 }
@@ -486,6 +549,84 @@ lassign [detector_script $folder] status output
 check "post script fails on a garbled file" {set status} 1
 check "garbled number is named" {string match "*is not a number*" $output} 1
 fails "a wake file in place of the detector file" {detector::figures [wave::read [file join $scratch ready.dat]] 1.2} "wave: no column d"
+
+# vref excursion over the ramp: a 3% bump 0.2 ns wide at the base raises
+# the mean over the 28 ns ramp by 0.011% of vref, so it reads 2.989%; a dip
+# of the same depth lowers the mean as much and reads 2.990%
+set path [detector_trace [file join $scratch detector_bump.dat] bump 0.03]
+check "vref bump of 3% over the ramp" {detector::vref_move [wave::read $path]} 2.989 0.002
+set path [detector_trace [file join $scratch detector_dip.dat] bump -0.03]
+check "vref dip of 3% reads as much as the bump" {detector::vref_move [wave::read $path]} 2.990 0.002
+set path [detector_trace [file join $scratch detector_bump_early.dat] bump 0.03 tbump 1e-9]
+check "vref bump before the ramp is left out" {detector::vref_move [wave::read $path]} 0.0 1e-9
+check "vref flat over the ramp" {detector::vref_move [wave::read [file join $scratch detector.dat]]} 0.0 1e-9
+set path [drop_column [file join $scratch detector.dat] [file join $scratch detector_no_vref.dat] vref]
+fails "a detector file with no vref column" {detector::vref_move [wave::read $path]} "wave: no column vref"
+set path [drop_column [file join $scratch detector.dat] [file join $scratch detector_no_ramp.dat] ramp]
+fails "a detector file with no ramp column" {detector::vref_move [wave::read $path]} "wave: no column ramp"
+
+# detector post script: the larger excursion of the two ramps
+file copy -force [file join $scratch detector.dat] [file join $folder detector.dat]
+file copy -force [file join $scratch detector_static.dat] [file join $folder detector_static.dat]
+lassign [detector_script $folder] status output
+check "post script exits 0 on flat ramps" {set status} 0
+check "post script prints no vref excursion on flat ramps" {printed $output vref_move_pct} 0.0 1e-6
+detector_trace [file join $folder detector_static.dat] a0 0.35 a1 0.45 ratio 0.79 bump -0.03
+lassign [detector_script $folder] status output
+check "post script prints the dip on the slow ramp" {printed $output vref_move_pct} 2.990 0.002
+check "post script keeps the trip ratio with a dip in vref" {printed $output trip_ratio} 0.86 0.003
+drop_column [file join $scratch detector_static.dat] [file join $folder detector_static.dat] vref
+lassign [detector_script $folder] status output
+check "post script fails without vref on the slow ramp" {list $status [string match "detector: wave: no column vref*" $output]} {1 1}
+
+# bias settling: vref rising from zero with a 0.8 ns time constant comes
+# within 1% after tau ln 100, 3.684 ns; from 50% over or under it after
+# tau ln 50, 3.130 ns
+set path [bias_trace [file join $scratch bias_rise.dat]]
+check "vref from zero settles within 1% after tau ln 100" {bias_figure $path vref_settle_ns} 3.684 0.005
+check "final vref over the last nanosecond" {bias_figure $path vref_final_mv} 210.0 0.01
+set path [bias_trace [file join $scratch bias_over.dat] overshoot 0.5 tau 0.4e-9]
+check "vref 50% over settles after tau ln 50" {bias_figure $path vref_settle_ns} 1.565 0.005
+set path [bias_trace [file join $scratch bias_under.dat] overshoot -0.5 tau 0.4e-9]
+check "vref 50% under settles as late as 50% over" {bias_figure $path vref_settle_ns} 1.565 0.005
+set path [bias_trace [file join $scratch bias_settled.dat] overshoot 0.005]
+check "vref already within 1% when en rises" {bias_figure $path vref_settle_ns} 0.0 1e-9
+set path [bias_trace [file join $scratch bias_en_falls.dat] swap 1]
+fails "en falling in place of rising" {bias_figure $path vref_settle_ns} "en never rises*"
+set path [bias_trace [file join $scratch bias_en_off.dat] toff 6e-9]
+fails "en falling again before the end" {bias_figure $path vref_settle_ns} "en falls again at 5.99*"
+set path [bias_trace [file join $scratch bias_slow.dat] tau 5e-9]
+fails "vref still moving 1.5% off at the end" {bias_figure $path vref_settle_ns} "vref ends 1.45% off its final value"
+set path [bias_trace [file join $scratch bias_late.dat] tau 3.9e-9]
+fails "vref settling inside the last nanosecond" {bias_figure $path vref_settle_ns} "*inside the last nanosecond*"
+set path [bias_trace [file join $scratch bias_short.dat] stop 2e-9]
+fails "run ending under a nanosecond after en" {bias_figure $path vref_settle_ns} "the run ends 0.7 ns after en rises*"
+set path [drop_column [file join $scratch bias_rise.dat] [file join $scratch bias_no_vref.dat] vref]
+fails "a bias file with no vref column" {bias_figure $path vref_settle_ns} "wave: no column vref"
+set path [drop_column [file join $scratch bias_rise.dat] [file join $scratch bias_no_en.dat] en]
+fails "a bias file with no en column" {bias_figure $path vref_settle_ns} "wave: no column en"
+set path [spoil [file join $scratch bias_rise.dat] [file join $scratch bias_garbled.dat]]
+fails "a garbled bias file" {bias_figure $path vref_settle_ns} "*line 4: '*o*' is not a number"
+
+# bias post script
+lassign [macro_script bias [file join $scratch bias_rise.dat] bias.dat] status output
+check "bias post exits 0 on a settling vref" {set status} 0
+check "bias post prints the settling time" {printed $output vref_settle_ns} 3.684 0.005
+check "bias post prints the final vref" {printed $output vref_final_mv} 210.0 0.01
+lassign [macro_script bias [file join $scratch bias_en_falls.dat] bias.dat] status output
+check "bias post fails on a falling en" {list $status [string match "bias: en never rises*" $output]} {1 1}
+lassign [macro_script bias [file join $scratch bias_no_vref.dat] bias.dat] status output
+check "bias post fails without vref" {list $status [string match "bias: wave: no column vref*" $output]} {1 1}
+lassign [macro_script bias [file join $scratch bias_garbled.dat] bias.dat] status output
+check "bias post fails on a garbled file" {list $status [string match "*is not a number*" $output]} {1 1}
+set folder [file join $scratch bias_empty]
+file delete -force $folder
+file mkdir $folder
+set env(SIGNOFF_DIR) $folder
+set env(SIGNOFF_VDD) 1.2
+set status [catch {exec tclsh [file join $here .. meas bias.tcl] 2>@1} output]
+unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+check "bias post fails on a missing file" {list $status [string match "bias: wave: no waveform file*bias.dat*" $output]} {1 1}
 
 # loop step: a first-order response with a 1 ns time constant stays
 # under its final value, and its 0.5 ns means reach 2% of it (4.4 mV of a
