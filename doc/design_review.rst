@@ -487,3 +487,120 @@ cut's sign-off on the schematic.
        start-up wind-down at typical and fast; the attempts at a faster
        loop are in the design failures ("Amplitude loop after the
        reference repair"). make modes was not run on c77dfcb.
+
+Review of the amplitude loops
+-----------------------------
+
+The findings below come from the clean-clone sign-off of commit 07f1915,
+whose bias has the two cascaded loops, and from probe runs outside it with
+the bias block's nodes saved. They start at DR33. None of their fixes is built yet; the bias is that of
+07f1915, and the runs named are schematic runs of the bias and detector
+with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Run so far
+   * - DR33
+     - Vref reaches 1.45 times its final value 4 ns after enable at fast,
+       125 C and 1.14 times at typical, and settles with a time constant
+       near 2 ns, because the 0.5 pF capacitors from the string's taps to
+       dref hang on about 2 kOhm.
+     - major
+     - Not built. A reference within 1% of its final value 3 ns after
+       enable, with no capacitor charged away from its final value on a
+       kilohm-class node.
+     - vref_settle_ns from the bias bench; the wake's drift in the final
+       window
+     - The bias bench prints vref_settle_ns and vref_final_mv, with tests
+       of the measurement; no row holds them yet. Runs of the bias bench
+       with signoff sim on this revision read 7.20 ns (typical), 6.99 ns
+       (slow) and 8.94 ns (fast), against the 3 ns that the fix asks for.
+   * - DR34
+     - In the lock at slow, -40 C, band 3, Vref moves from 188 to 240 mV
+       as the detector swings, since the string's taps carry the gates of
+       the transconductor and limit pairs.
+     - major
+     - Not built. The reference moves by under 1% while the detector
+       swings from 0.5 to 1.6 Vref.
+     - vref_move_pct from the detector bench
+     - The detector bench prints vref_move_pct over its ramps, with tests
+       of the measurement; no row holds it yet. Runs of the detector bench
+       with signoff sim on this revision (schematic) read 1.39 and 4.04%
+       at slow, -40 C and 125 C and 2.84 and 5.23% at fast, against 1%;
+       most of it is Vref still settling from enable when the ramps
+       start.
+   * - DR35
+     - At slow, 1.08 V, -40 C no input stage of the integrator or the
+       limit has headroom with det between 0.27 and 0.6 V, so the band-3
+       overshoot is not pulled down and the loop rings; all ten lock
+       samples are refused for drift.
+     - blocking
+     - Not built. Four attempts at a comparison in current into nodes
+       held by common-gate NMOS (design failures, "Amplitude error taken in
+       current") cured the ringing at slow, -40 C but could not drive the
+       steering pair's gate over its range, so the loop held the detector
+       7 to 37% from Vref.
+     - lock rows at slow, -40 C; headroom from saved nodes of the lock
+     - Runs outside CI of the lock at slow, -40 C and the loop bench at
+       typical, named in the design failures.
+   * - DR36
+     - The steering pair's split is a tanh of the integrator node, slow at
+       its edges and ringing in its middle, and a fixed-gain actuator
+       spreads the crossover 2.5 to 3 times across corners.
+     - blocking
+     - Not built. A linear split of the start-up maximum that the
+       integrator cannot wind past, a hold node near 0.3 ns, settling
+       within 5% 8 ns after READY.
+     - loop_stability at every corner; the re-enable case of make modes
+     - The loop bench is refused at typical and fast in the CI run of
+       c77dfcb (pending).
+   * - DR37
+     - The limit steals from the steering tails, several poles from the
+       tail line, and its PMOS pair has no headroom at slow, -40 C.
+     - major
+     - Not built. A limit above about 1.15 Vref from a front end with
+       headroom; the first peak bounded by the maximum.
+     - envelope, peak over final, in every wake and lock
+     - Printed by the wake and lock posts (envelope).
+   * - DR38
+     - In band 0 at VTUNE 0.2 V, slow, 125 C the tails sit at the band-0
+       maximum and READY never rises.
+     - blocking
+     - Not built. A maximum that follows the band code, VTUNE and
+       temperature.
+     - the tune bench; a band-0, VTUNE 0.2 V case in make crossings
+     - Not run on this revision.
+   * - DR39
+     - A comparison in current needs four to five times Vref over its
+       resistor of standing current, so 1% of mismatch moves det - dref by
+       about 5% of Vref.
+     - major
+     - Not built. Held nodes near 0.17 to 0.2 V, standing devices sized
+       for about 0.2% matching, the comparator's threshold from the same
+       front end.
+     - spread of det - dref and of the trip over the lock's ten samples
+     - Attempt 3 of "Amplitude error taken in current" showed the null
+       moving once the held nodes were lowered to 0.1 V.
+   * - DR40
+     - A front end that restarts at enable with one half a mirror deeper
+       drives the integrator to one end for nanoseconds.
+     - major
+     - Not built.
+     - saved integrator node over the first 5 ns after enable at slow,
+       -40 C
+     - Not run.
+   * - DR41
+     - The power-down current is 9.57 uA against 10 uA at fast, 125 C, and
+       each 25 uA of switched sink leaks about 80 nA there.
+     - major
+     - Not built. New sinks are paid for elsewhere.
+     - pd_current at fast
+     - The pd bench with the 450 uA of sinks of attempt 1 (the
+       transconductor halves removed) read 9.64 uA at fast, 125 C.

@@ -967,3 +967,71 @@ stall in the saturated cores, depends on it.
 Fix: the netlist states each device once, as written, and the bias was
 then rebuilt as two cascaded loops (the entry above). The rebuilt bias
 has no device of that kind, and its typical wake runs through.
+
+Amplitude error taken in current
+--------------------------------
+
+The integrator's PMOS and NMOS transconductor halves were replaced by a
+comparison in current, the circuit that the plan gives for the voltage
+window at slow, -40 C: det and dref each drive 24 units of the reference
+string's rppd into a node held by a common-gate NMOS (24 um) over a 200 uA
+sink, with 50 uA more sunk on the det side, so that the null falls at
+det - dref = 50 uA times 24 units, the string's vset. The dref side
+returns into the integrator through a PMOS mirror, and a 50 uA sink on
+dref keeps the detector's followers at equal current at the null. The
+limit and the actuator were left as they are. Each step below is a run
+outside CI of the CI decks of 07f1915 with only the bias changed (the
+lock and loop decks, extracted core, other blocks as schematics).
+
+- Attempt 1, the common-gate drain as the integrator node, 0.75 pF with a
+  1 kOhm zero. Lock at slow, -40 C, samples 1 and 2: both locked (phase
+  0.075 and 0.089 deg, amplitude ratio at least 0.997, READY once, at
+  9.8 ns), and the detector moved 0.56 and 0.81% of Vref a nanosecond in
+  the final window, against 2.73% on the landed bias in the same deck.
+  The loop was slow, not stable: the detector stood 40% over Vref from 7
+  to 10 ns and crossed it only at 19 ns, and it ended 7.6 and 28% under
+  Vref, still falling. The loop bench at typical held the detector 37%
+  under Vref from 26 ns, so the step was refused. The held nodes sat near
+  0.15 V, as planned, but in band 0 at typical the steering pair needs
+  its gate near 0.2 V for nearly all of the maximum, where the
+  common-gate device has no drain voltage left, so the integrator node
+  cannot reach the level that the loop asks for.
+- Attempt 2, an NMOS follower (80 um, 200 uA) from the integrator node
+  down to the steering gates, 0.25 pF with a 4 kOhm zero, the PMOS mirror
+  doubled to 64 um. At slow, -40 C (nominal, no mismatch) the integrator
+  node rose to 0.87 V, the top of the PMOS mirror's range at 1.08 V, and
+  the follower's 0.55 V of gate-source voltage left the steering gate at
+  0.33 V, so the detector stayed 36% over Vref to the end. At typical the
+  loop bench settled 7% under Vref at 26 to 30 ns with the integrator
+  node at 0.81 V: the mirror's output resistance at 0.5 um gives the
+  fold a DC gain near 25, so the node's 0.3 V of travel appears as about
+  7% of Vref at the detector.
+- Attempt 3, attempt 1 with 0.25 pF and a 4 kOhm zero and the held nodes
+  lowered to about 0.1 V for more range on the integrator node. At slow,
+  -40 C (nominal) the overshoot came down within 3 ns (35% over Vref at
+  7 ns, 4% under at 10 ns), but the tails then stayed at 3.0 mA with the
+  detector 30% under Vref to the end, and READY fell again at 18.5 ns: at
+  0.1 V the 200 uA sinks leave saturation, so the fold's null moves away
+  from vset.
+- Attempt 4, attempt 1 with 0.25 pF and a 4 kOhm zero and vcm raised from
+  about 0.4 to 0.5 V (5 kOhm), to lift the steering pair's range into the
+  fold's. At slow, -40 C (nominal) the overshoot came down as in attempt
+  3 (37% over Vref at 7 ns, 4% under at 11 ns), and the detector then
+  stood 17 to 19.5% under Vref from 15 ns with the tails at 3.4 mA, the
+  integrator node at the bottom of its range.
+
+Cause: the comparison in current has the headroom at its input, but its
+output, the integrator node, has to cover the steering pair's whole gate
+range, which runs from about 0.2 V (typical, band 0, nearly all of the
+maximum) to 0.45 V (slow, -40 C, band 3, about half of it). A node driven
+from a common-gate device over a held node at 0.15 V and a PMOS mirror
+cannot cover that range with a level shift of a whole gate-source voltage,
+and without a cascode on the mirror its DC gain is too low to hold 5%.
+The comparison's output current, a few tens of microamps, also takes
+several nanoseconds to move the steering gates' 0.5 pF over that range.
+
+Fix: not found. The landed bias stays. A comparison in current needs an
+actuator whose input range sits inside the fold's output range, which is
+what the linear split of the start-up maximum in the plan asks for, and a
+cascoded mirror. Rows lock_phase, lock_start, lock_ready and
+loop_stability stay in pending.

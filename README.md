@@ -108,11 +108,11 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 | tune | AC of the powered-down macro per band, then eight transients (bands 0 to 3, VTUNE 0.2 and 0.9 V) | q_band_0 to _3, fmin_ghz, fmax_ghz, overlap_mhz, out_vpp | tune_low, tune_high, tune_overlap, out_swing |
 | loop | transient from power-down, band 0, IBIAS stepped by 10% at 30 ns, refused unless the detector held within 2% of Vref for the 2 ns before the step | overshoot_pct, settled_before_step_ns, step_mv, settled_ns | loop_stability |
 | pd | transient in power-down, clock running | idd_ua | pd_current |
-| bias | transient of the bias with cores, coil, detector and the real sequencer | start_ns, tail_max_ma_1 to _4 | bias_start |
+| bias | transient of the bias with cores, coil, detector and the real sequencer | start_ns, tail_max_ma_1 to _4, vref_settle_ns, vref_final_mv | bias_start |
 | mode | AC of the powered-down macro, in-phase drive at the four ports | mode1_ghz, spread_deg | mode_phase |
 | coil | AC of the coil model in each mode pattern | l1_ph, q1, l3_ph, q3, l4_ph, q4 | coil_l1 to coil_q4 |
 | pn | .noise of a core transistor and the tank Q | pn_1mhz_dbchz (estimate) | phase_noise (stretch) |
-| detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, a slow ramp through it, then a ramp of 0.025% of the final amplitude a nanosecond through the trip, stopped 10 ns after READY rises | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv, static_trip_ratio, static_trip_amp_v, static_rate_pct_per_ns | trip_ratio, static_trip |
+| detector | transient of the detector, comparator and bias on a 19.125 GHz tone through 58 Ohm a tap, a wide ramp to locate the final amplitude, a slow ramp through it, then a ramp of 0.025% of the final amplitude a nanosecond through the trip, stopped 10 ns after READY rises | trip_ratio, final_amp_v, trip_amp_v, det_trip_mv, vref_mv, static_trip_ratio, static_trip_amp_v, static_rate_pct_per_ns, vref_move_pct | trip_ratio, static_trip |
 | seq | Icarus bench and reset test of the sequencer | failures, reset_unknowns | seq_bench, seq_reset |
 | core | .op and AC of the extracted core with the tank, coil and bias, band 3, VTUNE 0.2 V, tails at their start-up maximum | start_margin, start_tail_ma, emitter_peak_ma | core_start |
 | model | command: AC of one collector node (C-V) and of the powered-down tank per band, the detector on a tone ramp, three band-1 start-up transients (VTUNE 0.2, 0.55, 0.9 V), then the Verilog-A model from power-down | model_ghz_*, transistor_ghz_*, freq_err_pct, amplitude_v, growth_per_ns, wake_model_ns, wake_transistor_ns | model_freq |
@@ -140,7 +140,7 @@ EN powers the bias, the detector and the comparator directly, and the NMOS bias 
 
 The tail current is set by two cascaded loops. The inner loop is a master transistor at a quarter of a tail whose drain a replica cascode holds at the tails' averaged drain voltage, so the four tails carry four times the master's current whether they run saturated or in triode. A follower lifts the tail gate line to a replica of the master within a few nanoseconds of enable. The master's current comes from a steering pair that splits the start-up maximum, a band-switched set of copies of a 400 uA PMOS line of its own, between the master and ground. At DC with the tails' drains at 0.4 V the maximum is 3.0 mA a tail at slow, -40 C to 4.7 mA at fast, 125 C in band 0 and 9.6 mA at slow, 125 C in band 3, and a floor of about 0.8 mA a tail always remains. The copies' output conductance makes the maximum rise with the supply, and the maximum does not follow temperature by design.
 
-The amplitude loop is an integrator (a PMOS and an NMOS transconductor in parallel, so that one of them has headroom at every corner) that compares the detector output with vset, one Vref (about 0.2 V) above the detector's matched reference, and drives the steering pair's gate. A limit from the detector at 16/12 of Vref steals from the steering tails directly, so the start-up envelope is cut without waiting for the integrator; a 60 uA dead zone on its mirror keeps it from stealing below about 1.2 Vref. The string that sets Vref is fed from a copy of the PMOS line, and a keeper of about 0.8 uA on the detector's reference holds it at its operating point in power-down, so Vref is settled within a few nanoseconds of enable. The comparator trips at 9.1/12 of Vref, which keeps its static trip at 0.80 of the final amplitude or above at both temperature ends. The loops and their failures on the way are described in doc/failures.rst ("Amplitude control as two cascaded loops", "Reference string lifted to VDD in power-down" and "Amplitude loop after the reference repair").
+The amplitude loop is an integrator (a PMOS and an NMOS transconductor in parallel, so that one of them has headroom at every corner) that compares the detector output with vset, one Vref (about 0.2 V) above the detector's matched reference, and drives the steering pair's gate. A limit from the detector at 16/12 of Vref steals from the steering tails directly, so the start-up envelope is cut without waiting for the integrator; a 60 uA dead zone on its mirror keeps it from stealing below about 1.2 Vref. The string that sets Vref is fed from a copy of the PMOS line, and a keeper of about 0.8 uA on the detector's reference holds it at its operating point in power-down. Vref still does not settle quickly: 0.5 pF capacitors from the string's taps to dref hang on about 2 kOhm, so Vref comes down from about 1.45 times its final value at fast, 125 C (1.14 times at typical) with a time constant near 2 ns, and at slow, -40 C the gates of the transconductor and limit pairs on the taps move it by up to 20% as the detector swings. The bias bench prints its settling time (vref_settle_ns) and the detector bench its largest move over the ramps (vref_move_pct). The comparator trips at 9.1/12 of Vref, which keeps its static trip at 0.80 of the final amplitude or above at both temperature ends. The loops and their failures on the way are described in doc/failures.rst ("Amplitude control as two cascaded loops", "Reference string lifted to VDD in power-down", "Amplitude loop after the reference repair" and "Amplitude error taken in current").
 
 ## Use
 
