@@ -110,7 +110,7 @@ lock-sweep: seq
 	tclsh doc/record.tcl build/lock-sweep build/lock-sweep.log "Lock sweep" "make lock-sweep" runs > build/lock_sweep.rst && mv build/lock_sweep.rst doc/ && exit $$status
 
 crossings: seq
-	signoff sim runs/crossings.toml bias pd tune wake detector core -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+	signoff sim runs/crossings.toml bias pd tune wake wake_low_tune detector core -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	tclsh doc/record.tcl build/crossings build/crossings.log "Crossings" "make crossings" > build/crossings.rst && mv build/crossings.rst doc/ && exit $$status
 
 modes: seq

@@ -186,7 +186,7 @@ sequencer" is the OpenROAD flow.
 
 .. characteristics: begin, written by doc/datasheet.py
 
-.. list-table:: Configuration tutqo, sign-off run of 28344fb, verdict OPEN
+.. list-table:: Configuration tutqo, sign-off run of ad43626, verdict OPEN
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -517,16 +517,16 @@ sequencer" is the OpenROAD flow.
 
 Rows of tutqo that lack figures in this run, with the reason that the run gives:
 
-- tune_low: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
-- tune_high: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
-- tune_overlap: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- tune_low: 6 of 6 runs gave no value: at typical temp=-40, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+- tune_high: 6 of 6 runs gave no value: at typical temp=-40, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+- tune_overlap: 6 of 6 runs gave no value: at typical temp=-40, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
 - lock_phase: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
 - lock_start: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
 - lock_ready: 11 of 20 runs gave no value: at slow temp=-40 sample 1, the post of bench lock exited with 1: lock: wave: the detector moves by 2.73% of Vref a nanosecond in...
-- out_swing: 5 of 6 runs gave no value: at typical temp=-40, the post of bench tune exited with 1: tune: wave: d1 has not settled, 0.4877 V then 0.5086 V
+- out_swing: 6 of 6 runs gave no value: at typical temp=-40, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
 - loop_stability: 2 of 3 runs gave no value: at typical, the post of bench loop exited with 1: loop: the detector is 3.4% off vref 0.5 ns before the step at 30.01 ns, so it he...
 
-.. list-table:: Configuration tutqo_core, sign-off run of 28344fb, verdict PASS
+.. list-table:: Configuration tutqo_core, sign-off run of ad43626, verdict PASS
    :header-rows: 1
    :widths: 10 28 12 12 12 6 10 12 7
 
@@ -761,7 +761,7 @@ in place of the estimated collector and emitter wire loads of the schematic.
 
 .. checks: begin, written by doc/datasheet.py
 
-.. list-table:: Layout checks and planted faults, sign-off run of 28344fb
+.. list-table:: Layout checks and planted faults, sign-off run of ad43626
    :header-rows: 1
    :widths: 8 22 60 8
 
@@ -836,7 +836,7 @@ with the reason for the miss.
      - for the reason of tune_low; fast, 125 C reads 0.604 Vpp in the run of c77dfcb
    * - lock_phase
      - at most 10 deg
-     - in the clean-clone CI run of c77dfcb the lock posts refuse all ten samples at slow, -40 C: after the kick at 5.25 ns the band-3 start-up overshoots (detector 36% over Vref) and the loop rings (down to 25% under Vref at 15 ns, period about 8 ns), so the detector still moves 2.3 to 2.9% of Vref a nanosecond in the final window; at -40 C the PMOS transconductor and limit pair lose their headroom as the detector rises, and the band-3 maximum is about 1.7 times the regulated current (design failures, "Amplitude loop after the reference repair", which holds the attempts). At 125 C nine samples read at most 0.50 deg, amplitude ratio at least 0.992 and ready ratio at least 1.008, READY rising once; sample 8 is refused, the detector moving 1.03% of Vref a nanosecond
+     - in the clean-clone CI run of c77dfcb the lock posts refuse all ten samples at slow, -40 C: after the kick at 5.25 ns the band-3 start-up overshoots (detector 36% over Vref) and the loop rings (down to 25% under Vref at 15 ns, period about 8 ns), so the detector still moves 2.3 to 2.9% of Vref a nanosecond in the final window; at -40 C the PMOS transconductor and limit pair lose their headroom as the detector rises, and the band-3 maximum is about 1.7 times the regulated current (design failures, "Amplitude loop after the reference repair", which holds the attempts). At 125 C nine samples read at most 0.50 deg, amplitude ratio at least 0.992 and ready ratio at least 1.008, READY rising once; sample 8 is refused, the detector moving 1.03% of Vref a nanosecond. Four more attempts outside CI took the amplitude error in current (design failures, "Amplitude error taken in current"): the first locked samples 1 and 2 at slow, -40 C (phase at most 0.089 deg, drift 0.56 and 0.81% of Vref a nanosecond) but left the detector 7.6 and 28% under Vref and the loop bench 37% under at typical, since the fold's output cannot reach the steering gate's range; none was kept. Four attempts on one PMOS pair with det and the reference divided to VSS (design failures, "Amplitude error compared on divided nodes") kept the pair's headroom at slow, -40 C but ended the lock there 13 to 45% from Vref, since the null followed a copy current rather than the string, the stage's DC gain was near 9, the tail's rise at enable kicked the divided det node, and holding the integrator over charge left 1.7 times the regulated current on the tails to 11 ns; none was kept
    * - lock_start
      - at least 0.8
      - for the reason of lock_phase
@@ -845,7 +845,7 @@ with the reason for the miss.
      - for the reason of lock_phase
    * - loop_stability
      - at most 20 %
-     - in the clean-clone CI run of c77dfcb the loop post refuses the IBIAS step at typical and fast, where the detector is still 3.4% and 3.9% over Vref at 30 ns while the integrator crosses the steering's flat part after the start-up wind-down; slow held within 2% for 14 ns and reads 23.9% overshoot against 20%; the attempts (a 3 kOhm zero, 0.25 pF with a 4 kOhm zero, a clamp on vi, holds of vi at start-up, the limit into vi) are in the design failures, "Amplitude loop after the reference repair"
+     - in the clean-clone CI run of c77dfcb the loop post refuses the IBIAS step at typical and fast, where the detector is still 3.4% and 3.9% over Vref at 30 ns while the integrator crosses the steering's flat part after the start-up wind-down; slow held within 2% for 14 ns and reads 23.9% overshoot against 20%; the attempts (a 3 kOhm zero, 0.25 pF with a 4 kOhm zero, a clamp on vi, holds of vi at start-up, the limit into vi) are in the design failures, "Amplitude loop after the reference repair"; four attempts at a comparison in current held the loop bench at typical 37% and 7% under Vref before the step, or the lock at slow, -40 C 17 to 30% under it (design failures, "Amplitude error taken in current"); four attempts with det and the reference divided to VSS held the loop bench at typical 2 to 7% over Vref (a limit pair that conducted at regulation) or swung it from 9% over to 57% under Vref after charge fell (design failures, "Amplitude error compared on divided nodes")
    * - model_overlap
      - at least 0 MHz
      - unmet at fast only: -14.61 MHz in the clean-clone CI run of c77dfcb (typical and slow about 200 MHz), from the model's error at fast of about 0.2% at VTUNE 0.2 V; the tuning work that re-centres the bands has not started
@@ -859,8 +859,8 @@ with the reason for the miss.
    * - lock_sweep
      - make lock-sweep was not run on the bias of c77dfcb; the Lock sweep record is from the bias before the two cascaded loops
    * - crossings
-     - make crossings was not run on the bias of c77dfcb; the Crossings record is from the bias before the two cascaded loops
+     - make crossings was not run on the bias of c77dfcb; the Crossings record is from the bias before the two cascaded loops; the band-0, VTUNE 0.2 V wake (bench wake_low_tune) is in make crossings and was run alone on ad43626, where READY never rose at slow, 125 C (detector 94.8 mV against Vref 209.6 mV) and the post refused the final window at ff, 1.32 V, -40 C with wcs passives (detector moving 2.18% of Vref a nanosecond), while every wake row was met there with bcs passives
    * - mode_changes
-     - make modes was not run on the bias of c77dfcb; the Mode changes record is from the bias before the two cascaded loops. A typical wake outside CI on f24db1c with VDD stepped from 1.2 to 1.08 V at 18 ns kept READY high (design failures, "Amplitude control as two cascaded loops")
+     - make modes on the bias of 28344fb (the Mode changes record) missed en_rerun_loop (8.6% at typical, 7.9% at slow, against 5%) and en_rerun_drift (1.6%/ns at slow, 1.2%/ns at typical, against 1), since 20 ns after EN rises again the loop has not crossed the steering's flat part, and no_ibias gave no operating point at slow; vdd_step kept READY high and the cores in phase, and the other rows were met
 
 .. pending: end

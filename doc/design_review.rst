@@ -549,7 +549,11 @@ with the extracted core.
        7 to 37% from Vref.
      - lock rows at slow, -40 C; headroom from saved nodes of the lock
      - Runs outside CI of the lock at slow, -40 C and the loop bench at
-       typical, named in the design failures.
+       typical, named in the design failures. Four more attempts put one
+       PMOS pair on det and the reference divided to VSS (design failures,
+       "Amplitude error compared on divided nodes"): the pair kept its
+       headroom, but its null followed a copy current rather than the
+       string and moved by 9% of Vref for 0.15 V of integrator travel.
    * - DR36
      - The steering pair's split is a tanh of the integrator node, slow at
        its edges and ringing in its middle, and a fixed-gain actuator
@@ -568,7 +572,11 @@ with the extracted core.
      - Not built. A limit above about 1.15 Vref from a front end with
        headroom; the first peak bounded by the maximum.
      - envelope, peak over final, in every wake and lock
-     - Printed by the wake and lock posts (envelope).
+     - Printed by the wake and lock posts (envelope). A limit pair on
+       divided nodes 15 mV apart at Vref, with a dead zone of half its
+       tail, conducted at regulation and held the loop bench 2 to 7% over
+       Vref at typical (design failures, "Amplitude error compared on
+       divided nodes").
    * - DR38
      - In band 0 at VTUNE 0.2 V, slow, 125 C the tails sit at the band-0
        maximum and READY never rises.
@@ -576,7 +584,14 @@ with the extracted core.
      - Not built. A maximum that follows the band code, VTUNE and
        temperature.
      - the tune bench; a band-0, VTUNE 0.2 V case in make crossings
-     - Not run on this revision.
+       (bench wake_low_tune, at slow, 125 C and at 1.32 V, -40 C with ff
+       transistors and both passive corners)
+     - The case alone, outside make crossings, on ad43626: at slow, 125 C
+       READY never rose (detector 94.8 mV against Vref 209.6 mV, tails at
+       3.23 mA in the final window); at ff, 1.32 V, -40 C with bcs
+       passives every wake row was met (wake 9.51 ns, ready ratio 0.938,
+       peak VCE 1.33 V); with wcs passives the post refused the final
+       window, the detector moving 2.18% of Vref a nanosecond.
    * - DR39
      - A comparison in current needs four to five times Vref over its
        resistor of standing current, so 1% of mismatch moves det - dref by
@@ -595,7 +610,12 @@ with the extracted core.
      - Not built.
      - saved integrator node over the first 5 ns after enable at slow,
        -40 C
-     - Not run.
+     - Not built. Runs of a divided-node front end (design failures,
+       "Amplitude error compared on divided nodes") showed its pair's
+       tail, rising at enable, kicking the 8 kOhm divided det node to
+       0.6 V for 2 ns while det sat at 0.28 V, which wound the integrator
+       towards the cut end; opening the tail while charge was high removed
+       the kick.
    * - DR41
      - The power-down current is 9.57 uA against 10 uA at fast, 125 C, and
        each 25 uA of switched sink leaks about 80 nA there.

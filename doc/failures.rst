@@ -1035,3 +1035,90 @@ actuator whose input range sits inside the fold's output range, which is
 what the linear split of the start-up maximum in the plan asks for, and a
 cascoded mirror. Rows lock_phase, lock_start, lock_ready and
 loop_stability stay in pending.
+
+Amplitude error compared on divided nodes
+-----------------------------------------
+
+The integrator's two transconductor halves and the limit's two pairs were
+replaced by one PMOS pair on divided nodes, so that its inputs stay low
+enough for tail headroom at slow, -40 C. det drives a 1:1 rppd divider to
+VSS (two 1 um by 63 um units, 16.3 kOhm each), and dref an equal divider
+into whose middle a 12.5 uA copy of the PMOS line is fed, so the pair
+balances at det - dref = 12.5 uA times 16.3 kOhm, 96 string units at an
+eighth of the string's current. A 12.5 uA sink on dref evens the two
+followers' currents at the null. The string's two tap capacitors to dref
+were removed, since no gate loads vset or vlim any longer. The steering
+pair, the inner loop and the start-up maximum were left as they are.
+Each step is a run outside CI of the lock deck at slow, -40 C (samples 1
+and 2) and of the loop deck at typical, both from power-down, on the
+revision ad43626 with only the bias changed (extracted core, other blocks
+as schematics). The DC figures come from the bias block alone in ngspice,
+with det, dref and the integrator node forced.
+
+- Attempt 1, pair 80 um by 0.3 um on a 120 uA tail, limit as a second
+  divider at 1.15 Vref with a 100 uA dead zone, integrator 0.75 pF with a
+  1 kOhm zero. At slow, -40 C the pair had its headroom (common source at
+  0.76 V with det at Vref), but after the kick the detector went 28% over
+  Vref at 14 ns and 17% under at 20 ns (period about 13 ns) and ended 13
+  and 16% under Vref, still moving. At typical the limit's diode sat at
+  0.1 to 0.19 V from 14 ns with det near Vref: a pair in weak inversion
+  splits its tail about 1.5 to 1 for the 15 mV between the divided nodes,
+  which passes the dead zone, so the limit held the tail line at 0.51 V
+  and the detector stood 6.7% over Vref at 14 ns and 2.0% at 40 ns.
+- The bias block alone, with attempt 1's front end on a 240 uA tail and
+  the integrator node at 0.4 V, put the pair's null away from the string's
+  Vref by -7.7% at slow, -40 C and +10% at fast, 125 C. Two causes were found.
+  The 12.5 uA copy sat behind a 1 um switch that dropped 0.5 V at slow,
+  -40 C, so its drain voltage, and with a 0.3 um device its current, moved
+  by 6% against the string's copy between corners. And the integrator's
+  DC gain was only about 9 from det to the integrator node: the NMOS
+  mirror (32 um by 1 um, 60 uA, weak inversion) changed its current from
+  41 to 56 uA as its drain went from 0.2 to 0.6 V at slow, -40 C, and by
+  43 to 54 uA at 3 um length, so the null moved by 9% of Vref for each
+  0.15 V of the integrator node's travel.
+- Attempt 2, attempt 1 with the integrator node held at three quarters of
+  vcm while charge was high, through a 2 um switch. The transconductor
+  overrode the switch, the tails fell to 0.9 mA from 5 to 8 ns, and the
+  start-up was delayed to 9 ns; the detector then went 40% over Vref at
+  12 ns and 33% under at 17 ns.
+- Attempt 3, a 4 um switch for the 12.5 uA copy, a 40 um by 0.5 um pair
+  and the mirror at 48 um by 3 um. The null, with the integrator node at
+  0.25, 0.4 and 0.55 V, fell at 0.179, 0.197 and 0.216 V against the
+  string's 0.203 V at slow, -40 C, and at 0.220, 0.239 and 0.257 V
+  against 0.205 V at fast, 125 C. The lock at slow, -40 C ended 17 and 19%
+  over Vref, with the detector 30 to 51% under Vref from 9 to 15 ns and
+  READY only at 19 ns. The saved nodes showed a kick of the divided det
+  node to 0.6 V from 2 to 4 ns while det itself sat at 0.28 V: the pair's
+  common source rises by 0.8 V at enable and couples through the gates
+  into the 8 kOhm nodes, so the integrator wound towards its cut end
+  before the cores started.
+- Attempt 4, attempt 3 without the limit, with the transconductor's tail
+  opened while charge is high and the integrator node held at three
+  quarters of vcm through an 8 um switch. The kick was gone (the divided
+  det node at 0.14 V, half of det, up to 5 ns), but charge stays high to
+  11 ns at slow, -40 C, so the tails held 7.0 to 7.3 mA, 1.7 times the
+  regulated current, and the detector stood 50 to 68% over Vref from 7 to
+  13 ns. Once released the loop cut the tails to 1.0 mA, the envelope fell
+  to 0.10 V and READY fell again at 18 ns in both samples; the detector
+  ended 36 and 45% under Vref. At typical the detector went from 9% over
+  Vref at 10 ns to 57% under at 18 ns and ended 2.8 to 5.2% over.
+
+Cause: dividing det down to VSS gives the pair its headroom, but the
+divided nodes' reference then comes from a copy current that is not the
+string's, so the null follows the copies' drain voltages between corners
+rather than Vref, and a single stage with a weak-inversion mirror has too
+little gain to hold 1% as the integrator node crosses the steering
+pair's range. The comparison's restart at enable kicks its own high-ohmic
+inputs. Holding the integrator for all of charge leaves the start-up
+maximum on the tails for twice the envelope's rise, which the steering
+pair then answers with a swing through its whole range.
+
+Fix: not found. The landed bias stays. What these runs ask of the next
+front end: a reference for the divided nodes carried by the string's own
+current or by copies at equal drain voltage, a second gain stage (or a
+cascode) after the comparison so that the integrator node's travel costs
+under 1% of Vref, no node of some kilohms that the pair's tail couples
+into at enable, a limit whose pair cannot pass its dead zone at Vref, and
+an actuator whose range the integrator crosses in about a nanosecond.
+Rows lock_phase, lock_start, lock_ready and loop_stability stay in
+pending.
