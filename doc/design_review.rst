@@ -554,6 +554,12 @@ with the extracted core.
        "Amplitude error compared on divided nodes"): the pair kept its
        headroom, but its null followed a copy current rather than the
        string and moved by 9% of Vref for 0.15 V of integrator travel.
+       Two attempts then shifted det down through 24 string units against
+       dref, with the string and the shift sinks on one cascoded line
+       (design failures, "Amplitude error against dref with det shifted
+       down"): the null stayed within 1.5% of Vref at seven corners in DC,
+       but the line restarted in about 9 ns and the lock at slow, -40 C
+       still rang.
    * - DR36
      - The steering pair's split is a tanh of the integrator node, slow at
        its edges and ringing in its middle, and a fixed-gain actuator

@@ -1122,3 +1122,67 @@ into at enable, a limit whose pair cannot pass its dead zone at Vref, and
 an actuator whose range the integrator crosses in about a nanosecond.
 Rows lock_phase, lock_start, lock_ready and loop_stability stay in
 pending.
+
+Amplitude error against dref with det shifted down
+---------------------------------------------------
+
+A second front end took the divided nodes' lessons. det is shifted down by
+50 uA through 24 units of the string's own rppd (5 um by 3 um), and the
+PMOS pair compares that node with dref itself, so it balances at
+det - dref = 24 units at 50 uA, with its gates near 0.27 V at slow, -40 C.
+The shift sink, a matching sink on dref and a third sink that feeds the
+string through a 1 um long PMOS mirror (1 to 2) are equal 16 um by 1 um
+devices behind 0.5 um cascodes, and the line's diode has a cascode of its
+own, so the null follows the string's current. The string's tap
+capacitors and both transconductor halves were removed, and the limit pair
+compared the shifted node with the string's second tap (1.17 Vref). Runs
+as in the entry above: the bias block alone in ngspice with det and dref
+forced at seven corners, and the lock deck at slow, -40 C on ad43626 with
+only the bias changed.
+
+- The null against the string's Vref, with the integrator at rest, lay
+  between 0.986 and 1.005 of Vref at all seven corners (ss, tt and ff,
+  -40 to 125 C, 1.08 to 1.32 V, both passive corners), where the copy
+  currents of the entry above gave -7.7 to +10%. A single resistor of
+  the same length (5 um by 72 um) in place of the 24 units read 0.89 to
+  0.93, since the units' contact ends are part of Vref.
+- Attempt 5, a two-stage integrator, the capacitor (0.75 pF, 1 kOhm) from
+  the integrator node to the first stage's output, whose resting point is
+  the mirror's own diode voltage. Its DC gain held the null within 0.4%
+  as the integrator node went from 0.25 to 0.55 V. In the lock at slow,
+  -40 C the first stage's output rose to 0.75 V while the cores started,
+  the integrator node stayed near 0 V until 14 ns while that output came
+  down, and the detector, at 340 to 360 mV from 7 ns, stood 65 to 94% over
+  Vref from 11 to 19 ns with the tails at 6.2 to 8.4 mA. The string's Vref
+  itself read 4 mV at 5 ns and 108 mV at 8 ns (the line's slow restart,
+  below). A 60 uA tail with about 3 pF and 0.5 kOhm ended 77 to 82% over
+  Vref.
+- Attempt 6, one stage with split 120 uA tails joined by 2 kOhm and a
+  low-voltage cascoded NMOS mirror, 0.75 pF with 1 kOhm to VSS. Its null
+  moved from 0.95 to 1.04 of Vref as the integrator node went from 0.25
+  to 0.55 V. In the lock at slow, -40 C the string's Vref read 34 mV at
+  2 ns, 59 mV at 3 ns, near zero at 5 to 6 ns and 189 mV only at 10 ns,
+  because 50 uA charges about 1 pF of cascode and mirror gates from VSS
+  after enable; the tails fell to 0.8 mA from 5 to 8 ns while the pair
+  saw det over that reference. After the start-up the detector went 49%
+  over Vref at 12 ns, 26% under at 17 ns and 12% over at 21 ns (period
+  about 9 ns), and the two samples ended 0.4% over and 2.9% under, still
+  moving.
+
+Cause: the shifted comparison against dref with one cascoded sink line
+gives both the headroom and a null within 1.5% of the string's Vref at
+every corner tried. What fails is the rest of the loop: a two-stage
+integrator winds its first stage to a rail while the cores start, a single
+stage needs more DC gain than its degenerated pair leaves, the cascoded
+line restarts from VSS in about 9 ns, and the loop still rings with a
+period near 9 ns at slow, -40 C in band 3, where the start-up maximum is
+1.7 to 1.9 times the regulated current.
+
+Fix: not found within this work, and the landed bias stays. The shifted
+comparison against dref, with the string fed from the same cascoded sink
+line, is the front end to keep. It still needs that line held near its
+operating point in power-down (at some cost in power-down current), a
+single-stage integrator with a cascode on its PMOS side, and a start-up
+maximum that follows the band and temperature, so that the first peak
+stays under 1.5 times the final envelope. Rows lock_phase, lock_start,
+lock_ready and loop_stability stay in pending.
