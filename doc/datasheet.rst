@@ -836,7 +836,7 @@ with the reason for the miss.
      - for the reason of tune_low; fast, 125 C reads 0.604 Vpp in the run of c77dfcb
    * - lock_phase
      - at most 10 deg
-     - in the clean-clone CI run of c77dfcb the lock posts refuse all ten samples at slow, -40 C: after the kick at 5.25 ns the band-3 start-up overshoots (detector 36% over Vref) and the loop rings (down to 25% under Vref at 15 ns, period about 8 ns), so the detector still moves 2.3 to 2.9% of Vref a nanosecond in the final window; at -40 C the PMOS transconductor and limit pair lose their headroom as the detector rises, and the band-3 maximum is about 1.7 times the regulated current (design failures, "Amplitude loop after the reference repair", which holds the attempts). At 125 C nine samples read at most 0.50 deg, amplitude ratio at least 0.992 and ready ratio at least 1.008, READY rising once; sample 8 is refused, the detector moving 1.03% of Vref a nanosecond. Four more attempts outside CI took the amplitude error in current (design failures, "Amplitude error taken in current"): the first locked samples 1 and 2 at slow, -40 C (phase at most 0.089 deg, drift 0.56 and 0.81% of Vref a nanosecond) but left the detector 7.6 and 28% under Vref and the loop bench 37% under at typical, since the fold's output cannot reach the steering gate's range; none was kept. Four attempts on one PMOS pair with det and the reference divided to VSS (design failures, "Amplitude error compared on divided nodes") kept the pair's headroom at slow, -40 C but ended the lock there 13 to 45% from Vref, since the null followed a copy current rather than the string, the stage's DC gain was near 9, the tail's rise at enable kicked the divided det node, and holding the integrator over charge left 1.7 times the regulated current on the tails to 11 ns; none was kept. Two more attempts compared det shifted down by 50 uA through 24 string units with dref, the string fed from the same cascoded sink line (design failures, "Amplitude error against dref with det shifted down"): the null stayed within 1.5% of Vref at seven corners in DC, but the line restarted in about 9 ns after enable and the loop still rang at slow, -40 C (49% over, 26% under, 12% over Vref at 12, 17 and 21 ns), ending 0.4% over and 2.9% under, still moving; none was kept
+     - in the clean-clone CI run of c77dfcb the lock posts refuse all ten samples at slow, -40 C: after the kick at 5.25 ns the band-3 start-up overshoots (detector 36% over Vref) and the loop rings (down to 25% under Vref at 15 ns, period about 8 ns), so the detector still moves 2.3 to 2.9% of Vref a nanosecond in the final window; at -40 C the PMOS transconductor and limit pair lose their headroom as the detector rises, and the band-3 maximum is about 1.7 times the regulated current (design failures, "Amplitude loop after the reference repair", which holds the attempts). At 125 C nine samples read at most 0.50 deg, amplitude ratio at least 0.992 and ready ratio at least 1.008, READY rising once; sample 8 is refused, the detector moving 1.03% of Vref a nanosecond. Four more attempts outside CI took the amplitude error in current (design failures, "Amplitude error taken in current"): the first locked samples 1 and 2 at slow, -40 C (phase at most 0.089 deg, drift 0.56 and 0.81% of Vref a nanosecond) but left the detector 7.6 and 28% under Vref and the loop bench 37% under at typical, since the fold's output cannot reach the steering gate's range; none was kept. Four attempts on one PMOS pair with det and the reference divided to VSS (design failures, "Amplitude error compared on divided nodes") kept the pair's headroom at slow, -40 C but ended the lock there 13 to 45% from Vref, since the null followed a copy current rather than the string, the stage's DC gain was near 9, the tail's rise at enable kicked the divided det node, and holding the integrator over charge left 1.7 times the regulated current on the tails to 11 ns; none was kept. Two more attempts compared det shifted down by 50 uA through 24 string units with dref, the string fed from the same cascoded sink line (design failures, "Amplitude error against dref with det shifted down"): the null stayed within 1.5% of Vref at seven corners in DC, but the line restarted in about 9 ns after enable and the loop still rang at slow, -40 C (49% over, 26% under, 12% over Vref at 12, 17 and 21 ns), ending 0.4% over and 2.9% under, still moving; with the line at half length, 1.5 pF and 2 kOhm and no limit the probe deck settled within 5% of Vref by 17 ns, but the lock post refused both samples because the tails were still rising before the kick while Vref restarted (36 mV at 3 ns); none was kept
    * - lock_start
      - at least 0.8
      - for the reason of lock_phase
@@ -845,7 +845,7 @@ with the reason for the miss.
      - for the reason of lock_phase
    * - loop_stability
      - at most 20 %
-     - in the clean-clone CI run of c77dfcb the loop post refuses the IBIAS step at typical and fast, where the detector is still 3.4% and 3.9% over Vref at 30 ns while the integrator crosses the steering's flat part after the start-up wind-down; slow held within 2% for 14 ns and reads 23.9% overshoot against 20%; the attempts (a 3 kOhm zero, 0.25 pF with a 4 kOhm zero, a clamp on vi, holds of vi at start-up, the limit into vi) are in the design failures, "Amplitude loop after the reference repair"; four attempts at a comparison in current held the loop bench at typical 37% and 7% under Vref before the step, or the lock at slow, -40 C 17 to 30% under it (design failures, "Amplitude error taken in current"); four attempts with det and the reference divided to VSS held the loop bench at typical 2 to 7% over Vref (a limit pair that conducted at regulation) or swung it from 9% over to 57% under Vref after charge fell (design failures, "Amplitude error compared on divided nodes"); the shifted comparison against dref (design failures, "Amplitude error against dref with det shifted down") was run only in the lock at slow, -40 C, where it still rang with a period near 9 ns
+     - in the clean-clone CI run of c77dfcb the loop post refuses the IBIAS step at typical and fast, where the detector is still 3.4% and 3.9% over Vref at 30 ns while the integrator crosses the steering's flat part after the start-up wind-down; slow held within 2% for 14 ns and reads 23.9% overshoot against 20%; the attempts (a 3 kOhm zero, 0.25 pF with a 4 kOhm zero, a clamp on vi, holds of vi at start-up, the limit into vi) are in the design failures, "Amplitude loop after the reference repair"; four attempts at a comparison in current held the loop bench at typical 37% and 7% under Vref before the step, or the lock at slow, -40 C 17 to 30% under it (design failures, "Amplitude error taken in current"); four attempts with det and the reference divided to VSS held the loop bench at typical 2 to 7% over Vref (a limit pair that conducted at regulation) or swung it from 9% over to 57% under Vref after charge fell (design failures, "Amplitude error compared on divided nodes"); the shifted comparison against dref (design failures, "Amplitude error against dref with det shifted down") held the loop bench at typical 7.5% over Vref at 12 ns and 4.2% at 30 ns, near the steering pair's flat end, so the step was refused
    * - model_overlap
      - at least 0 MHz
      - unmet at fast only: -14.61 MHz in the clean-clone CI run of c77dfcb (typical and slow about 200 MHz), from the model's error at fast of about 0.2% at VTUNE 0.2 V; the tuning work that re-centres the bands has not started

@@ -558,8 +558,9 @@ with the extracted core.
        dref, with the string and the shift sinks on one cascoded line
        (design failures, "Amplitude error against dref with det shifted
        down"): the null stayed within 1.5% of Vref at seven corners in DC,
-       but the line restarted in about 9 ns and the lock at slow, -40 C
-       still rang.
+       but the line restarted in 4 to 9 ns after enable, so the lock post
+       refused the start at slow, -40 C; with 1.5 pF and 2 kOhm the probe
+       lock there settled within 5% of Vref by 17 ns.
    * - DR36
      - The steering pair's split is a tanh of the integrator node, slow at
        its edges and ringing in its middle, and a fixed-gain actuator

@@ -1169,20 +1169,52 @@ only the bias changed.
   about 9 ns), and the two samples ended 0.4% over and 2.9% under, still
   moving.
 
+- Attempt 7, attempt 6 with the sink line's devices at half their length
+  (8 um by 0.5 um, cascodes 0.25 um), so that its gates charge four times
+  faster, and the integrator at 0.75 pF with 1 or 3 kOhm, or 1.5 pF with
+  2 kOhm. The string's Vref now reached 185 mV at 5 ns. With 1.5 pF
+  and 2 kOhm the lock at slow, -40 C came within 3.5% of Vref from 17 ns
+  and ended 0.7 to 4.5% under, the first peak 55% over Vref at 8 ns; with
+  0.75 pF it rang (3 kOhm: 43% over, 34% under and 19% over at 10, 13 and
+  16 ns).
+- Attempt 8, attempt 7 at 1.5 pF and 2 kOhm without the limit, whose pair
+  on the string's second tap was the only gate left on the string below
+  the comparator. In the probe deck the lock at slow, -40 C was within 5%
+  of Vref from 17 ns (sample 1) and 15 ns (sample 2) and ended 0.9 and
+  3.6% under, moving under 1% of Vref a nanosecond in its last 3 ns. The
+  CI benches on this bias gave: pd 9.34 uA at fast, 125 C (9.57 uA on the
+  landed bias); bias start 2.5 to 2.6 ns and Vref settled 6.5 ns after EN
+  at fast; the wake at typical (sample 2) 9.70 ns, ready ratio 1.08, phase
+  0.17 deg, READY rising once, the detector moving 0.56% of Vref a
+  nanosecond and 1.4% over Vref at the end, while sample 1 stopped when
+  the wake's noise level came out as nan. The lock post refused both
+  samples at slow, -40 C, because the tails were still rising (6.6 to
+  7.4 mA) in the half nanosecond before the kick at 5.25 ns: Vref was
+  36 mV at 3 ns, the pair saw det over it and cut the tails until it rose.
+  The loop bench at typical held the detector 7.5% over Vref at 12 ns,
+  falling only to 4.2% by 30 ns, because band 0 at typical regulates near
+  the flat end of the steering pair, so the step was refused. Vref also
+  rose to 235 mV (21% over its final value) at 6 to 7 ns as det first
+  crossed vtrip, with no gate on the string but the comparator's.
+
 Cause: the shifted comparison against dref with one cascoded sink line
 gives both the headroom and a null within 1.5% of the string's Vref at
-every corner tried. What fails is the rest of the loop: a two-stage
-integrator winds its first stage to a rail while the cores start, a single
-stage needs more DC gain than its degenerated pair leaves, the cascoded
-line restarts from VSS in about 9 ns, and the loop still rings with a
-period near 9 ns at slow, -40 C in band 3, where the start-up maximum is
-1.7 to 1.9 times the regulated current.
+every corner tried, and with 1.5 pF and 2 kOhm the lock at slow, -40 C
+settles in the probe deck. What fails is the rest: a two-stage integrator
+winds its first stage to a rail while the cores start, a single stage
+needs more DC gain than its degenerated pair leaves, the cascoded line
+restarts from VSS in 4 to 6 ns, so the comparison cuts the tails before
+its reference is up, the steering pair's flat end makes band 0 at typical
+slow, and the start-up maximum at slow, -40 C in band 3 is 1.7 to 2.1
+times the regulated current.
 
 Fix: not found within this work, and the landed bias stays. The shifted
 comparison against dref, with the string fed from the same cascoded sink
 line, is the front end to keep. It still needs that line held near its
-operating point in power-down (at some cost in power-down current), a
-single-stage integrator with a cascode on its PMOS side, and a start-up
-maximum that follows the band and temperature, so that the first peak
-stays under 1.5 times the final envelope. Rows lock_phase, lock_start,
+operating point in power-down (the bias freed about 0.2 uA of power-down
+current), or the integrator's tail fed from the same line so that neither
+half of the comparison acts before the other, a single-stage integrator
+with a cascode on its PMOS side, an actuator with no flat end, a stiff
+vtrip tap, and a start-up maximum that follows the band and temperature,
+so that the first peak stays under 1.5 times the final envelope. Rows lock_phase, lock_start,
 lock_ready and loop_stability stay in pending.
