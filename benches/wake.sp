@@ -32,12 +32,15 @@ in4 c4p c4n dc 0 trrandom(2 5p 0 {sig} 0)
 * the reset below restores the options for the transient
 option rshunt=1e11
 noise v(c1p,c1n) vvt lin 201 10e9 30e9
-setplot noise2
-let vn2 = onoise_total^2
+* the spectrum is integrated here because the total that ngspice integrates
+* comes out as nan at ff, -40 c in band 3, where the spectrum is finite
+setplot noise1
+let vn2i = integ(onoise_spectrum^2)
+let vn2 = vn2i[length(vn2i)-1]
 * white current that gives the same tank voltage: s = 4 vn2 c / rp,
 * c = 0.86p and rp = 116 ohm from the mode-1 tank, sampled every 5 ps
 let sigma = sqrt(4*vn2*0.86e-12/116/(2*5e-12))
-let noise_uv = onoise_total*1e6
+let noise_uv = sqrt(vn2)*1e6
 echo "noise_uv = $&noise_uv"
 let sigma_na = sigma*1e9
 echo "noise_sigma_na = $&sigma_na"

@@ -75,8 +75,9 @@ Ports
    * - IBIAS
      - current in
      - 100 uA
-     - bias reference, returned to VSS through an on-chip diode and not
-       counted as supply current
+     - bias reference, returned to VSS through 2 kOhm of rsil and an
+       on-chip diode (up to about 0.8 V at the pin) and not counted as
+       supply current
    * - CLK
      - in
      - 500 MHz
@@ -653,7 +654,9 @@ synchronizer absorbs the short pulse that the gate can pass when EN rises.
 
 At enable a follower lifts the tail gate line to a replica of the tail
 master, and the tails start at the start-up maximum, a band-switched set of
-copies of the PMOS bias line. The amplitude loop is an integrator that holds
+copies of a PMOS line that follows the tank loss over temperature, about
+3.3 mA a tail at slow, -40 C and 6.1 mA at slow, 125 C in band 0 (bias
+bench, extracted core, other blocks as schematics). The amplitude loop is an integrator that holds
 the detector output one Vref (about 0.2 V) above its matched reference by
 steering that maximum between the tail master and ground, and a limit at
 16/12 of Vref cuts the start-up envelope at once. The tail master's drain

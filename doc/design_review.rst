@@ -317,15 +317,10 @@ cut's sign-off on the schematic.
        0.42 V differential with READY never rising.
      - blocking
      - Built as two bounds. The start-up maximum is a band-switched set of
-       copies of a 400 uA PMOS line (3.0 to 4.7 mA a tail in band 0 and
-       9.6 mA at slow, 125 C in band 3 at DC), and a limit from the
-       detector at 16/12 of Vref steals from the steering tails at once,
-       with a 60 uA dead zone so that it takes nothing at the regulated
-       amplitude. The maximum does not follow temperature: a resistor-ratio
-       reference that did went the wrong way across process, and a
-       maximum raised 1.15 or 1.27 times stopped ngspice in the saturated
-       cores (design failures, "Amplitude loop after the reference
-       repair").
+       copies of a PMOS line that follows temperature (DR38), and a limit
+       from the detector at 16/12 of Vref steals from the steering tails
+       at once, with a 60 uA dead zone so that it takes nothing at the
+       regulated amplitude.
      - lock rows at slow, 125 C; tail current at the envelope peak
        (tail_peak_ma) and peak over final (envelope) printed by the wake
        and lock benches
@@ -588,17 +583,12 @@ with the extracted core.
      - In band 0 at VTUNE 0.2 V, slow, 125 C the tails sit at the band-0
        maximum and READY never rises.
      - blocking
-     - Not built. A maximum that follows the band code, VTUNE and
-       temperature.
-     - the tune bench; a band-0, VTUNE 0.2 V case in make crossings
-       (bench wake_low_tune, at slow, 125 C and at 1.32 V, -40 C with ff
-       transistors and both passive corners)
-     - The case alone, outside make crossings, on ad43626: at slow, 125 C
-       READY never rose (detector 94.8 mV against Vref 209.6 mV, tails at
-       3.23 mA in the final window); at ff, 1.32 V, -40 C with bcs
-       passives every wake row was met (wake 9.51 ns, ready ratio 0.938,
-       peak VCE 1.33 V); with wcs passives the post refused the final
-       window, the detector moving 2.18% of Vref a nanosecond.
+     - Built for band and temperature, not VTUNE: the line follows rsil
+       over rppd and rhigh, less a supply-referred current.
+     - rows wake_time_hot, ready_early_hot and vce_peak_band3 (bench
+       wake_band); make crossings (bench wake_low_tune)
+     - wake_band, signoff sim on this bias: READY at 9.8 ns, slow, 125 C,
+       band 0; peak VCE 1.33 V at fast, -40 C, band 3.
    * - DR39
      - A comparison in current needs four to five times Vref over its
        resistor of standing current, so 1% of mismatch moves det - dref by

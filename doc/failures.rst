@@ -1218,3 +1218,66 @@ with a cascode on its PMOS side, an actuator with no flat end, a stiff
 vtrip tap, and a start-up maximum that follows the band and temperature,
 so that the first peak stays under 1.5 times the final envelope. Rows lock_phase, lock_start,
 lock_ready and loop_stability stay in pending.
+
+Start-up maximum fixed against temperature
+------------------------------------------
+
+Seen in the wake deck at 125 C in band 0 (whole macro, extracted core,
+other blocks as schematics, signoff sim on the bias of 9c8ded4): at slow,
+1.08 V the tails sat at their band-0 maximum of 3.24 mA, the detector
+ended at 0.46 of Vref and READY never rose, at VTUNE 0.55 V as well as at
+0.2 and 0.9 V; band 1 at slow and band 0 at typical, 1.2 V ended at 0.77
+of Vref, just over the comparator's trip at 0.76, and READY had not risen
+by 26 ns. At fast, 1.32 V, -40 C
+in band 3 at VTUNE 0.2 V the same deck stopped before its transient,
+because the total of the tank noise came out as nan.
+
+Cause: the maximum was a band-switched set of copies of a line fixed by
+IBIAS, about 2.8 mA at slow, -40 C and 3.2 mA at slow, 125 C in band 0,
+while the current that regulates the amplitude nearly doubles over the
+temperature range (a tail-current ramp with ideal tails at the real
+detector, slow corner: 3.1 mA at -40 C, VTUNE 0.9 V, against 5.9 mA at
+125 C, VTUNE 0.55 V in band 0, and 4.7 against 8.3 mA in band 3 at
+VTUNE 0.2 V). The band-3 maximum was 11.5 mA at fast, -40 C against
+about 4.1 mA regulated there. The nan came from ngspice's own integration
+of the noise generators with the bank switches on; the spectrum itself is
+finite.
+
+Tried, each in the bias bench at seven corner and temperature points and
+in the wake deck at the failing and the landed corners:
+
+- A line from the pin's rsil drop over rppd (1:4 copy of the IBIAS diode,
+  degenerated): 1.35 to 1.45 times from -40 to 125 C, but the 8 um drain
+  switch dropped 0.27 V at slow, 125 C and the whole maximum came out 1.3
+  times larger at fast than at slow, because the copies' and the tail
+  master's output conductance add about 20% at 1.32 V. With a 40 um
+  switch the wakes at slow, 125 C passed, but the wakes at slow, -40 C
+  and fast, -40 C in band 0 were refused for a detector still moving 1.37
+  and 1.24% of Vref a nanosecond, with the maximum 1.5 and 2.1 times the
+  regulated current there, and the wake at fast, 125 C stopped at 9.9 ns
+  on "timestep too small" in a core npn13G2 with the tails at 9 mA.
+- A constant taken out of the line from a copy of the 100 uA line: the
+  line inherited that line's slow start, and bias_start read 5.4 ns at
+  slow, -40 C.
+- The degenerated copy on vbn itself (a wider device at lower density):
+  fast stayed 1.4 times above slow, and the larger gate on vbn stretched
+  bias_start to 5.1 to 6.6 ns.
+- Capacitors from the mirror's gate to enb, to cancel the charge that its
+  source and drain return to the weakly held pin at enable: the enb edge
+  leads the line by about a nanosecond, so the pin swung both ways.
+
+Fix: the line comes from an eightfold copy of the IBIAS diode whose gate
+sits on the pin, 2 kOhm of rsil above the diode, degenerated in 180 Ohm of
+rppd and 60 Ohm of rhigh, with about 0.5 mA from VDD through 1.6 kOhm and a
+4 um switch taken out of the same degeneration. The bands are 8.5, 10.15,
+11.5 and 13.15 units of a quarter of the line's diode with a 1.5-unit
+floor. In the bias bench the band-0 maximum reads 3.3 mA at slow, -40 C,
+6.1 mA at slow, 125 C and 6.8 mA at fast, 125 C, band 3 4.9, 8.3 and
+9.6 mA there and 4.4 mA at fast, -40 C. The noise level of the wake deck
+is the integral of the spectrum. Still open: the mirror's source step at
+enable lifts the pin by 0.1 to 0.3 V, so the line overshoots by 10 to 30%
+for about 2 ns, and at slow, -40 C in band 3 the lock post refuses every
+sample because the tails still move 8% in the half nanosecond before the
+kick. The loop bench is refused at all three corners (typical 2.3%, slow
+-2.3% and fast 5.2% off Vref before the step), where before slow held
+and read 23.9% overshoot.

@@ -21,10 +21,13 @@ xib1nb nb1 en vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ibias input and the nmos bias line
 * vbn is never switched: ibias holds it in power-down at no supply cost
+* 2 kohm of rsil above the diode lifts the pin by 0.2 v at 27 c, a drop
+* that follows rsil's +3100 ppm/k for the start-up maximum below
+xrsg ibias ibd vss rsil w=1u l=285u
 * 8u x 0.5u diode at 100u, the master of every nmos mirror in the macro
-xib ibias ibias vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xib ibd ibd vss vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
 * filter into the line, no dc
-xrbn ibias vbn vss rppd w=1u l=3u
+xrbn ibd vbn vss rppd w=1u l=3u
 
 * pmos bias line, 100u
 * the keeper holds the line about 0.2 v from its operating point in
@@ -68,50 +71,64 @@ xrs1 vs1 dref vss rppd w=5u l=3u
 xcsl vlim dref cap_cmim w=15.8u l=15.8u
 xcss vset dref cap_cmim w=15.8u l=15.8u
 
-* pmos line of the start-up maximum, 400u, apart from the 100u line so
-* that its large gate load settles within a nanosecond of enable
-* 32u x 0.5u, four copies of the ibias diode
-xmref mr vbn vss vss sg13_lv_nmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.5u
-* minimum-length switch, it only opens the branch
-xmsw vbm en mr vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
+* pmos line of the start-up maximum, apart from the 100u line so that its
+* large gate load settles within a nanosecond of enable
+* the line follows the tank loss, which nearly doubles from -40 to 125 c:
+* the pin's rsil drop over rppd and rhigh sets it, about 1.5 times from
+* -40 to 125 c, and a supply-referred current taken out of the same
+* degeneration steepens that and takes out the copies' and the master's
+* gain at 1.32 v; in the bias bench the band-0 maximum is 3.3 ma a tail at
+* slow, -40 c, 6.1 ma at slow, 125 c and 6.8 ma at fast, 125 c
+* 64u x 0.5u, eight copies of the ibias diode at its density
+xmref mr ibias ms vss sg13_lv_nmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.5u
+* 240 ohm, a quarter in rhigh, whose -2300 ppm/k steepens the line and
+* whose wider corner spread matches rsil's, so the line holds across the
+* resistor corners
+xrmp ms mh vss rppd w=4u l=2.635u
+xrmh mh vss vss rhigh w=13u l=0.5u
+* 0.3 to 0.6 ma from vdd through 1.6 kohm and a 4u switch, whose resistance
+* is a third of the path at slow, 125 c and rises when hot and slow, so
+* that corner loses least of the line
+xmjw mj enb vdd vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
+xrmj mj ms vss rppd w=1u l=6.02u
+* 40u switch; at slow, 125 c it drops about 0.12 v and leaves the mirror
+* 0.16 v of drain, where an 8u switch had left it in triode
+xmsw vbm en mr vss sg13_lv_nmos w=40u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u l=0.13u
 * 0.16u x 2u keeper, as on the 100u line
 xmkeep vbm vbn vss vss sg13_lv_nmos w=0.16u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u l=2u
 * 153.6u x 0.3u diode, four units of the 100u line's density
 xmdio vbm vbm vdd vdd sg13_lv_pmos w=153.6u ng=32 as=30.62p ad=29.18p ps=176u pd=165.8u l=0.3u
 
 * start-up maximum, pmos copies of that line into the steering tail
-* in units of 100u: 6.6 in every band, 5.6 more with band0 and 11.2 more
-* with band1, into a master at a quarter of a tail; at dc with the tails'
-* drains at 0.4 v that is 3.0 mA a tail (slow, -40 c) to 4.7 mA (fast,
-* 125 c) in band 0 and 9.6 mA at slow, 125 c in band 3
-* the copies' output conductance makes the maximum rise with the supply,
-* which suits the fast corner's larger loss when hot
-* 253u x 0.3u, 6.6 units
-xsm0 sm0 vbm vdd vdd sg13_lv_pmos w=253.44u ng=52 as=49.62p ad=48.15p ps=283.5u pd=273.2u l=0.3u
+* in units of a quarter of the line's diode: 8.5 in every band, 1.65 more
+* with band0 and 3.0 more with band1, into a master at a quarter of a tail;
+* the bands need 1.15, 1.3 and 1.4 times band 0's current at slow, 125 c
+* 326u x 0.3u, 8.5 units
+xsm0 sm0 vbm vdd vdd sg13_lv_pmos w=326.4u ng=68 as=63.46p ad=62.02p ps=362.4u pd=352.2u l=0.3u
 * 64u switches keep the drop near 20 mv at the largest copy
 xsm0w stn enb sm0 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
-* 215u x 0.3u, 5.6 units
-xsm1 sm1 vbm vdd vdd sg13_lv_pmos w=215.04u ng=44 as=42.32p ad=40.86p ps=242.1u pd=231.8u l=0.3u
+* 63u x 0.3u, 1.65 units
+xsm1 sm1 vbm vdd vdd sg13_lv_pmos w=63.36u ng=13 as=12.77p ad=12.77p ps=73.47u pd=73.47u l=0.3u
 xsm1w stn band0b sm1 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
-* 430u x 0.3u, 11.2 units
-xsm2 sm2 vbm vdd vdd sg13_lv_pmos w=430.08u ng=90 as=83.15p ad=81.72p ps=474.4u pd=464.3u l=0.3u
+* 115u x 0.3u, 3.0 units
+xsm2 sm2 vbm vdd vdd sg13_lv_pmos w=115.2u ng=24 as=23.33p ad=21.89p ps=134.5u pd=124.3u l=0.3u
 xsm2w stn band1b sm2 vdd sg13_lv_pmos w=64u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u l=0.13u
 
 * the same maximum at a sixteenth, an eighth of the master's current,
 * for the cascode replica (rtn) and the boost replica (qtn)
-* sixteenth-size copies, 15.8u, 13.4u and 26.9u
-xrm0 rm0 vbm vdd vdd sg13_lv_pmos w=15.84u ng=3 as=3.802p ad=3.802p ps=22.56u pd=22.56u l=0.3u
+* sixteenth-size copies, 20.4u, 3.96u and 7.2u
+xrm0 rm0 vbm vdd vdd sg13_lv_pmos w=20.4u ng=4 as=5.406p ad=3.876p ps=32.72u pd=21.92u l=0.3u
 * 4u switches, the drop is small at a sixteenth of the current
 xrm0w rtn enb rm0 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-xrm1 rm1 vbm vdd vdd sg13_lv_pmos w=13.44u ng=3 as=3.226p ad=3.226p ps=19.36u pd=19.36u l=0.3u
+xrm1 rm1 vbm vdd vdd sg13_lv_pmos w=3.96u ng=1 as=1.346p ad=1.346p ps=8.6u pd=8.6u l=0.3u
 xrm1w rtn band0b rm1 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-xrm2 rm2 vbm vdd vdd sg13_lv_pmos w=26.88u ng=6 as=6.451p ad=5.107p ps=38.72u pd=29.16u l=0.3u
+xrm2 rm2 vbm vdd vdd sg13_lv_pmos w=7.2u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u l=0.3u
 xrm2w rtn band1b rm2 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-xqm0 qm0 vbm vdd vdd sg13_lv_pmos w=15.84u ng=3 as=3.802p ad=3.802p ps=22.56u pd=22.56u l=0.3u
+xqm0 qm0 vbm vdd vdd sg13_lv_pmos w=20.4u ng=4 as=5.406p ad=3.876p ps=32.72u pd=21.92u l=0.3u
 xqm0w qtn enb qm0 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-xqm1 qm1 vbm vdd vdd sg13_lv_pmos w=13.44u ng=3 as=3.226p ad=3.226p ps=19.36u pd=19.36u l=0.3u
+xqm1 qm1 vbm vdd vdd sg13_lv_pmos w=3.96u ng=1 as=1.346p ad=1.346p ps=8.6u pd=8.6u l=0.3u
 xqm1w qtn band0b qm1 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-xqm2 qm2 vbm vdd vdd sg13_lv_pmos w=26.88u ng=6 as=6.451p ad=5.107p ps=38.72u pd=29.16u l=0.3u
+xqm2 qm2 vbm vdd vdd sg13_lv_pmos w=7.2u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u l=0.3u
 xqm2w qtn band1b qm2 vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
 
 * steering pairs: the amplitude loop's integrator vi against vcm splits
@@ -128,16 +145,16 @@ xrb vss vcm rtn vdd sg13_lv_pmos w=3.125u ng=1 as=1.062p ad=1.062p ps=6.93u pd=6
 xqa vgr vi qtn vdd sg13_lv_pmos w=25u ng=6 as=6p ad=4.75p ps=36.21u pd=27.28u l=0.13u
 xqb vss vcm qtn vdd sg13_lv_pmos w=3.125u ng=1 as=1.062p ad=1.062p ps=6.93u pd=6.93u l=0.13u
 
-* floor, two units into the master, about 0.8 mA a tail, so the line
-* never leaves its bias while the loop holds the steering off
-* 76.8u x 0.3u, two units
-xfl fl vbm vdd vdd sg13_lv_pmos w=76.8u ng=16 as=16.03p ad=14.59p ps=93.08u pd=82.88u l=0.3u
-* 16u enable switch, wide for headroom at 200u
+* floor, 1.5 units into the master, about 0.7 ma a tail at 27 c, so the
+* line never leaves its bias while the loop holds the steering off
+* 57.6u x 0.3u, 1.5 units
+xfl fl vbm vdd vdd sg13_lv_pmos w=57.6u ng=12 as=12.38p ad=10.94p ps=72.36u pd=62.16u l=0.3u
+* 16u enable switch, wide for headroom at about 170u
 xflw vg enb fl vdd sg13_lv_pmos w=16u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u l=0.13u
 * sixteenth-size floors into both replicas
-xflr flr vbm vdd vdd sg13_lv_pmos w=4.8u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u l=0.3u
+xflr flr vbm vdd vdd sg13_lv_pmos w=3.6u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u l=0.3u
 xflrw vc enb flr vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
-xflq flq vbm vdd vdd sg13_lv_pmos w=4.8u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u l=0.3u
+xflq flq vbm vdd vdd sg13_lv_pmos w=3.6u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u l=0.3u
 xflqw vgr enb flq vdd sg13_lv_pmos w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 
 * inner loop: a master at a quarter of a tail, cascoded so that its drain
