@@ -71,7 +71,10 @@ Ports
    * - EN
      - in, asynchronous
      - CMOS
-     - high runs the macro, low powers it down
+     - high runs the macro, low powers it down. EN must be held low until
+       VDD is within its range. With EN high while VDD ramps, the
+       sequencer is not reset and READY can rise before the cores
+       oscillate.
    * - IBIAS
      - current in
      - 100 uA
@@ -627,6 +630,9 @@ EN powers the bias, the detector and the comparator directly. The NMOS bias
 line is held at its operating point by IBIAS in power-down, so it needs no
 time to rebuild. The sequencer's clock is gated by EN, and a two-stage reset
 synchronizer absorbs the short pulse that the gate can pass when EN rises.
+EN must be held low until VDD is within its range. With EN high while VDD
+ramps, the sequencer is not reset and READY can rise before the cores
+oscillate.
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +698,9 @@ bias lines that are already in place. A keeper of about 0.8 uA on the
 detector's reference takes the reference string's share of that current, so
 Vref is in place within a few nanoseconds of enable. The running clock is stopped by the
 gate in front of every register. The supply current in power-down is the
-pd_current row, taken at the fast corner with the clock running.
+pd_current row, taken at the fast corner with the clock running. IBIAS keeps
+flowing in power-down, because it holds the NMOS bias line, and its 100 uA
+is not part of pd_current.
 
 EN may fall at any time, also while charge is high. In ``make modes`` at
 d609d35 (extracted core, the Mode changes record), EN dropped at 5 ns during

@@ -129,7 +129,7 @@ Runs too long for CI are make targets whose records, failures included, are comm
 | VDD, VSS | supply | 1.08 to 1.32 V | one domain |
 | VTUNE | analog in | 0.2 to 0.9 V | higher voltage, higher frequency |
 | BAND[1:0] | static in | CMOS | code 0 is the highest band, code 3 the lowest |
-| EN | in, asynchronous | CMOS | high runs the macro, low powers it down. |
+| EN | in, asynchronous | CMOS | high runs the macro, low powers it down. EN must be held low until VDD is within its range. With EN high while VDD ramps, the sequencer is not reset and READY can rise before the cores oscillate. |
 | IBIAS | current in | 100 uA | returned to VSS through 2 kOhm of rsil and an on-chip diode, up to about 0.8 V at the pin |
 | CLK | in | 500 MHz | sequencer clock, may run in power-down |
 | OUTP, OUTN | out | CML | AC-coupled input of the divide-by-four |
