@@ -658,9 +658,11 @@ oscillate.
      - 0
      - 1
 
-At enable a follower lifts the tail gate line to a replica of the tail
-master, and the tails start at the start-up maximum, a band-switched set of
-copies of a PMOS line that follows the tank loss over temperature, about
+While charge is high, a follower, the fast charge, lifts the tail gate line
+to a replica of the tail master, and when charge falls a switch opens the
+follower's drain (charge bench: 0.07 to 43 uA of idle current with charge
+high, at most 15 pA with charge low). The tails start at the start-up
+maximum, a band-switched set of copies of a PMOS line that follows the tank loss over temperature, about
 3.3 mA a tail at slow, -40 C and 6.1 mA at slow, 125 C in band 0 (bias
 bench, extracted core, other blocks as schematics). The amplitude loop is an integrator that holds
 the detector output one Vref (about 0.2 V) above its matched reference by
