@@ -46,12 +46,6 @@ let sigma_na = sigma*1e9
 echo "noise_sigma_na = $&sigma_na"
 alterparam sig = $&sigma
 reset
-* the cores saturate during the start-up overshoot, and there ngspice
-* can stop on "timestep too small" in a core npn13g2 at a sample instant
-* of the noise sources under the default 1 uv node tolerance; 10 uv, 5e-5
-* of vref, runs the sign-off's wakes through (design failures, "Fast
-* charge not released by charge")
-option vntol=1e-5
 
 save v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(c4p) v(c4n) v(en) v(ready)
 + v(xdut.xanalog.e1) v(xdut.xanalog.e2) v(xdut.xanalog.e3) v(xdut.xanalog.e4)

@@ -36,8 +36,8 @@ Block diagram
                  | regulator,|   | EF peak,  |  |        ^ charge
                  | pd, fast  |   | reference |  |        |
                  | charge    |   +-----------+  |        |
-                 +-----^-----+                  |        |
-                       | charge                 |        |
+                 +-----------+                  |        |
+                                                |        |
      CLK, EN -------->[        tutqo_seq (sg13g2 standard cells)        ]
                                                        | buf_en
                   four equal taps --> [ tutqo_buf  CML ] --> OUTP, OUTN
@@ -658,11 +658,11 @@ oscillate.
      - 0
      - 1
 
-While charge is high, a follower, the fast charge, lifts the tail gate line
-to a replica of the tail master, and when charge falls a switch opens the
-follower's drain (charge bench: 0.07 to 43 uA of idle current with charge
-high, at most 15 pA with charge low). The tails start at the start-up
-maximum, a band-switched set of copies of a PMOS line that follows the tank loss over temperature, about
+At enable a follower, the fast charge, lifts the tail gate line to a
+replica of the tail master and stays on while EN is high; charge reaches no
+device of the bias and only holds the comparator's output low (row
+charge_off, pending). The tails start at the start-up maximum, a band-switched set of
+copies of a PMOS line that follows the tank loss over temperature, about
 3.3 mA a tail at slow, -40 C and 6.1 mA at slow, 125 C in band 0 (bias
 bench, extracted core, other blocks as schematics). The amplitude loop is an integrator that holds
 the detector output one Vref (about 0.2 V) above its matched reference by

@@ -515,9 +515,8 @@ with the extracted core.
        window
      - The bias bench prints vref_settle_ns and vref_final_mv, with tests
        of the measurement; no row holds them yet. Runs of the bias bench
-       with signoff sim with the fast charge released by charge read
-       8.66 ns (typical), 7.18 ns (slow) and 9.27 ns (fast), against the
-       3 ns that the fix asks for.
+       with signoff sim on this revision read 7.20 ns (typical), 6.99 ns
+       (slow) and 8.94 ns (fast), against the 3 ns that the fix asks for.
    * - DR34
      - In the lock at slow, -40 C, band 3, Vref moves from 188 to 240 mV
        as the detector swings, since the string's taps carry the gates of
@@ -623,9 +622,9 @@ with the extracted core.
      - The pd bench with the 450 uA of sinks of attempt 1 (the
        transconductor halves removed) read 9.64 uA at fast, 125 C.
    * - DR42
-     - charge reached no device of the bias, so the fast charge ran while EN
-       was high.
+     - charge reaches no device of the bias, so the fast charge runs while
+       EN is high.
      - minor
-     - A switch on charge in the boost follower's drain.
+     - Not built; charge only masks READY.
      - rows charge_on and charge_off
-     - signoff sim at typical: 12.9 uA and 2 pA.
+     - charge_off unmet: 26.3 uA with charge low at typical.

@@ -1287,50 +1287,56 @@ Fast charge not released by charge
 
 Seen in the charge bench (the bias with its detector and comparator at its
 operating point, typical, EN high, no amplitude, the tails' drains at
-0.4 V): the boost follower carried 26.3 uA and the tails 4.731 mA each with
+0.4 V): the boost follower carries 26.3 uA and the tails 4.731 mA each with
 charge high and with charge low alike.
 
-Cause: tutqo_analog wired the sequencer's charge to the charge port of
-tutqo_bias, but no device of the bias used that port. The boost's level
-shift and its pull-down switched on EN alone, so the fast charge stayed on
-for as long as EN was high, and charge only masked READY in the comparator.
-The bias bench drives charge from the sequencer but never holds EN while
+Cause: tutqo_analog wires the sequencer's charge to the charge port of
+tutqo_bias, but no device of the bias uses that port. The boost's level
+shift and its pull-down switch on EN alone, so the fast charge stays on for
+as long as EN is high, and charge only masks READY in the comparator. The
+bias bench drives charge from the sequencer but never holds EN while
 charge changes, so it could not show the open port.
 
-Fix: a 32 um NMOS switch on charge in the follower's drain. While charge is
-high the follower slews the tail gate line as before; when charge falls its
-drain opens. The charge bench reads 12.9 uA with charge high and 2 pA with
-charge low at typical (rows charge_on and charge_off). Over the corners and
-temperature ends the follower idles at 0.07 to 43 uA, and releasing it
-lowers the start-up maximum by 0.01% (slow, -40 C) to 4.2% (fast, -40 C).
-The comparator's mask is unchanged, so READY still rises only after charge
-falls. In signoff sim the bias bench reads bias_start 3.66 ns (typical),
-3.80 ns (slow) and 3.86 ns (fast), and the six wakes of the sign-off raise
-READY 9.52 to 9.92 ns after EN.
-
-Each change to the bias moved the wake deck's runs onto or off a stop of
-ngspice on "timestep too small" in a core npn13G2. Every stop fell on a
-multiple of 5 ps, the sample step of the deck's noise sources, inside the
-start-up's saturation of the cores, and most of them before charge fell,
-so they are the simulator's and not the release's. The wake deck now sets
-vntol=1e-5 (10 uV, 5e-5 of Vref) for its transient. Tried on the way:
+Tried, each on the landed bias with only the boost changed, extracted core
+and the other blocks as schematics:
 
 - A NAND of EN and charge on the level shift's source switch and on the
   follower gate's pull-down, which also stops the shift's 50 uA once
-  charge falls (charge bench: 26.3 uA and 13 fA at typical; the loop bench
-  at typical tracked the earlier bias within 1% of Vref, and the lock at
-  slow, 125 C read phase at most 0.454 deg over samples 1 to 3). With the
-  default tolerance the wake stopped at typical, 27 C (8.74 ns) and 125 C
-  (7.535 ns) and at slow, 125 C in band 0 (12.695 ns); with vntol=1e-5
-  those three ran through (READY 9.56, 9.56 and 9.80 ns after EN, the
-  earlier bias 9.56 and 9.82 ns at typical, 27 C and slow, 125 C) and so
-  did the wakes at slow and at fast, -40 C and 27 C, but fast, 125 C
-  stopped at 5.0 ns. Switching the shift off also kicked the PMOS line
-  when charge fell, which moved Vref by about 1% at the start of the bias
-  bench's final nanosecond, so the bias post refused Vref at fast.
+  charge falls. The charge bench read 26.3 uA with charge high and 13 fA
+  with charge low at typical, and the follower idled at 0.2 to 61 uA over
+  the corners, so releasing it lowered the start-up maximum by 0.03%
+  (slow, -40 C) to 6.3% (fast, -40 C). The loop bench at typical tracked
+  the landed bias within 1% of Vref, and the lock at slow, 125 C read
+  phase at most 0.454 deg over samples 1 to 3 (landed bias 0.480 deg). The
+  wake stopped on "timestep too small" in a core npn13G2 at typical, 27 C
+  (8.74 ns) and 125 C (7.535 ns) and at slow, 125 C in band 0 (12.695 ns),
+  the first two before charge fell. With vntol=1e-5 those three ran
+  through (READY 9.56, 9.56 and 9.80 ns after EN, landed bias 9.56 and
+  9.82 ns at typical, 27 C and slow, 125 C), but fast, 125 C stopped at
+  5.0 ns. Switching the shift off also kicked the PMOS line when charge
+  fell, which moved Vref by about 1% at the start of the bias bench's
+  final nanosecond, so the bias post refused Vref at fast.
 - A 40 um level shift, for a smaller idle current to release: the wake at
   typical, 27 C stopped at 5.115 ns.
-- The drain switch with the default tolerance: the wakes at typical,
-  27 C, slow, -40 C and fast, -40 C and 125 C and the lock at slow, 125 C
-  (samples 1 to 3, phase at most 0.477 deg, the earlier bias 0.480 deg)
-  ran, but fast, 27 C stopped at 3.48 ns.
+- A 32 um NMOS switch on charge in the follower's drain, so that the
+  follower slews the line while charge is high and its drain opens when
+  charge falls. The charge bench read 12.9 uA and 2 pA at typical, and
+  releasing it lowered the maximum by at most 4.2% (fast, -40 C); the bias
+  bench read bias_start 3.66 to 3.86 ns. With the default tolerance the
+  wake at fast, 27 C stopped at 3.48 ns. With vntol=1e-5 in the wake deck,
+  in a clean-clone CI run of that commit (stopped before its end), all six
+  wakes ran (READY 9.52 to 9.92 ns after EN), the lock at slow, 125 C met
+  all ten samples (phase at most 0.477 deg, amplitude ratio at least
+  0.992, ready ratio at least 1.001), the loop bench read 249% overshoot
+  at typical and was refused at slow (2.1% under Vref) and fast (4.7%
+  over), but the wake_band run at typical, 125 C in band 0 stopped at
+  5.175 ns, where wake_time_hot and ready_early_hot hold on the landed
+  bias.
+
+Every stop fell on a multiple of 5 ps, the sample step of the wake deck's
+noise sources, while the cores saturated in the start-up overshoot, and
+most fell before charge did: the stops are the simulator's, but a change
+that moves a wake onto one leaves a row that now holds without a figure.
+
+Fix: not found within this work. charge only masks READY, the documents
+say so, and row charge_off stays in pending.

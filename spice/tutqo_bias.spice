@@ -1,4 +1,7 @@
 * tutqo_bias: tail bias as two cascaded loops, with power-down
+* charge is a port for the sequencer's charge but reaches no device here:
+* the fast charge (the boost below) acts on en alone, and charge only holds
+* ready low in tutqo_cmp
 
 .subckt tutqo_bias vdd vss en charge ibias det dref vtrip vbb vbn e1 e2 e3 e4 band0 band1
 
@@ -177,10 +180,10 @@ xre4 e4 ea vss rppd w=4u l=3.08u
 * 26u x 26u, about 1 pf
 xcea ea vss cap_cmim w=26u l=26u
 
-* boost, the fast charge: a replica master at the steered current sets vgr,
-* and while charge is high a follower lifts the gate line to it within a
-* nanosecond of enable; once the line is there it idles at 0.07 to 43u
-* across the corners (charge bench), and charge falling opens its drain
+* boost, the fast charge: a replica master at the steered current sets
+* vgr, and a follower lifts the gate line to it within a nanosecond of
+* enable; it stays on while en is high, idling at 0.2 to 61u across the
+* corners once the line is there (charge bench)
 * 7.5u replica master at an eighth of the master's current, the same
 * density
 xqr vgr vgr vss vss sg13_lv_nmos w=7.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u l=0.13u
@@ -188,17 +191,13 @@ xqr vgr vgr vss vss sg13_lv_nmos w=7.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.2
 * nanosecond
 xqs qs vbp vdd vdd sg13_lv_pmos w=19.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u l=0.3u
 xqsw gb enb qs vdd sg13_lv_pmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.13u
-* 10u level shift; at typical the 8u follower idles near a quarter of its
+* 10u level shift; at typical the 8u follower idles near half of its
 * current
 xqls gb gb vgr vss sg13_lv_nmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=0.13u
 * 4u x 0.5u of the nmos line takes the shift's 50u back out of vgr
 xqk vgr vbn vss vss sg13_lv_nmos w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
-* 32u drain switch on charge, four times the follower, so that the
-* follower still slews the line at slow, 1.08 v through it (bias_start
-* 3.80 ns there); in power-down charge is high and gb low, so no current
-xqfc vdd charge qd vss sg13_lv_nmos w=32u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u l=0.13u
 * 8u follower, strong enough to slew the 4.5 pf line at several ma
-xqf qd gb vg vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
+xqf vdd gb vg vss sg13_lv_nmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.13u
 
 * power-down holds, minimum size since every node is idle then
 xvcoff vc enb vss vss sg13_lv_nmos w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u

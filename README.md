@@ -21,8 +21,8 @@ The four cores' active devices and varactors are drawn, checked and extracted, a
              | regulator,|   | EF peak,  |  |        ^ charge
              | pd, fast  |   | reference |  |        |
              | charge    |   +-----------+  |        |
-             +-----^-----+                  |        |
-                   | charge                 |        |
+             +-----------+                  |        |
+                                            |        |
  CLK, EN -------->[        tutqo_seq (sg13g2 standard cells)        ]
                                                    | buf_en
               four equal taps --> [ tutqo_buf  CML ] --> OUTP, OUTN
@@ -103,7 +103,7 @@ The [datasheet](doc/datasheet.rst) gives the macro's characteristics over the co
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
-| wake | transient of the whole macro from power-down, band 0, VTUNE 0.9 V, seeded noise, EN falling at the end, node tolerance 10 uV; a final window in which the detector moves by more than 1% of Vref a nanosecond is refused | wake_ns, ready_ratio, phase_deg, vce_max_v, idd_ma, envelope, env_min_after_ready, tail_peak_ma, det_drift_pct_per_ns, loop_error_pct | main_typical, main, wake_time, ready_early, vce_peak, idd_active |
+| wake | transient of the whole macro from power-down, band 0, VTUNE 0.9 V, seeded noise, EN falling at the end; a final window in which the detector moves by more than 1% of Vref a nanosecond is refused | wake_ns, ready_ratio, phase_deg, vce_max_v, idd_ma, envelope, env_min_after_ready, tail_peak_ma, det_drift_pct_per_ns, loop_error_pct | main_typical, main, wake_time, ready_early, vce_peak, idd_active |
 | lock | transient from power-down to 23.5 ns, band 3, VTUNE 0.2 V, unequal kick with core 3 anti-phase once the tails settle, 10 mismatch samples; the detector drift is refused as in the wake | phase_deg, amp_ratio, ready_ratio, tail_kick_ma_1 to _4, envelope, env_min_after_ready, tail_peak_ma, det_drift_pct_per_ns, loop_error_pct | lock_phase, lock_start, lock_ready |
 | tune | AC of the powered-down macro per band, then eight transients (bands 0 to 3, VTUNE 0.2 and 0.9 V) | q_band_0 to _3, fmin_ghz, fmax_ghz, overlap_mhz, out_vpp | tune_low, tune_high, tune_overlap, out_swing |
 | wake_band | the wake deck at 125 C in bands 0 and 1 at VTUNE 0.55 V (slow and typical corners) and at -40 C in band 3 at VTUNE 0.2 V (fast corner) | as the wake | wake_time_hot, ready_early_hot, vce_peak_band3 |
@@ -138,9 +138,9 @@ Runs too long for CI are make targets whose records, failures included, are comm
 
 ## Operation
 
-EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock, holds charge high for three cycles after that, and enables the buffer once READY is synchronized. charge enables the bias's fast charge and holds the comparator's output low; when it falls, both end.
+EN powers the bias, the detector and the comparator directly, and the NMOS bias line stays at its operating point in power-down, held by IBIAS. The sequencer resynchronizes EN on its gated clock, holds charge high for three cycles after that, and enables the buffer once READY is synchronized. charge only masks READY: it holds the comparator's output low, and it reaches no device of the bias, whose fast charge acts on EN alone (row charge_off, pending).
 
-The tail current is set by two cascaded loops. The inner loop is a master transistor at a quarter of a tail whose drain a replica cascode holds at the tails' averaged drain voltage, so the four tails carry four times the master's current whether they run saturated or in triode. While charge is high, a follower, the fast charge, lifts the tail gate line to a replica of the master within a few nanoseconds of enable. When charge falls, a switch on charge opens the follower's drain, which takes its idle current off the master: 0.07 to 43 uA over the corners and temperature ends in the charge bench, so the start-up maximum drops by at most 4.2% (fast, -40 C) when charge falls. The master's current comes from a steering pair that splits the start-up maximum, a band-switched set of copies of a PMOS line of its own, between the master and ground. The line follows the tank loss, which nearly doubles from -40 to 125 C. IBIAS drops 0.2 V across rsil above its diode, and an eightfold copy of that diode, degenerated in rppd and rhigh, turns the drop into the line's current. A current from VDD through 1.6 kOhm and a 4 um switch into the same degeneration steepens the temperature slope and takes out most of the gain that the copies and the master pick up at 1.32 V. In the bias bench (cores damped) the maximum is 3.3 mA a tail at slow, -40 C, 6.1 mA at slow, 125 C, 4.6 mA at typical and 6.8 mA at fast, 125 C in band 0, and 4.9, 8.3, 6.6 and 9.6 mA there in band 3, and a floor of about 0.7 mA a tail at 27 C always remains. Band 0 regulates near 2.7 mA at slow, -40 C and 5.5 mA at slow, 125 C, so the maximum covers the tank loss of bands 0 and 1 at 125 C with slow transistors (READY 9.8 and 9.9 ns after EN at VTUNE 0.55 V), and the band-3 start-up at fast, 1.32 V, -40 C peaks at 1.55 times its final envelope with 1.33 V across a core device. These figures come from `signoff sim` runs of the bias, wake and wake_band benches on the bias of commit 869232c, before charge switched the fast charge, with the extracted core and the other blocks as schematics.
+The tail current is set by two cascaded loops. The inner loop is a master transistor at a quarter of a tail whose drain a replica cascode holds at the tails' averaged drain voltage, so the four tails carry four times the master's current whether they run saturated or in triode. A follower, the fast charge, lifts the tail gate line to a replica of the master within a few nanoseconds of enable and stays on while EN is high, idling at 0.2 to 61 uA over the corners and temperature ends in the charge bench. The master's current comes from a steering pair that splits the start-up maximum, a band-switched set of copies of a PMOS line of its own, between the master and ground. The line follows the tank loss, which nearly doubles from -40 to 125 C. IBIAS drops 0.2 V across rsil above its diode, and an eightfold copy of that diode, degenerated in rppd and rhigh, turns the drop into the line's current. A current from VDD through 1.6 kOhm and a 4 um switch into the same degeneration steepens the temperature slope and takes out most of the gain that the copies and the master pick up at 1.32 V. In the bias bench (cores damped) the maximum is 3.3 mA a tail at slow, -40 C, 6.1 mA at slow, 125 C, 4.6 mA at typical and 6.8 mA at fast, 125 C in band 0, and 4.9, 8.3, 6.6 and 9.6 mA there in band 3, and a floor of about 0.7 mA a tail at 27 C always remains. Band 0 regulates near 2.7 mA at slow, -40 C and 5.5 mA at slow, 125 C, so the maximum covers the tank loss of bands 0 and 1 at 125 C with slow transistors (READY 9.8 and 9.9 ns after EN at VTUNE 0.55 V), and the band-3 start-up at fast, 1.32 V, -40 C peaks at 1.55 times its final envelope with 1.33 V across a core device. These figures come from `signoff sim` runs of the bias, wake and wake_band benches on this bias, with the extracted core and the other blocks as schematics.
 
 The amplitude loop is an integrator (a PMOS and an NMOS transconductor in parallel, so that one of them has headroom at every corner) that compares the detector output with vset, one Vref (about 0.2 V) above the detector's matched reference, and drives the steering pair's gate. A limit from the detector at 16/12 of Vref steals from the steering tails directly, so the start-up envelope is cut without waiting for the integrator; a 60 uA dead zone on its mirror keeps it from stealing below about 1.2 Vref. The string that sets Vref is fed from a copy of the PMOS line, and a keeper of about 0.8 uA on the detector's reference holds it at its operating point in power-down. Vref still does not settle quickly: 0.5 pF capacitors from the string's taps to dref hang on about 2 kOhm, so Vref comes down from about 1.45 times its final value at fast, 125 C (1.14 times at typical) with a time constant near 2 ns, and at slow, -40 C the gates of the transconductor and limit pairs on the taps move it by up to 20% as the detector swings. The bias bench prints its settling time (vref_settle_ns) and the detector bench its largest move over the ramps (vref_move_pct). The comparator trips at 9.1/12 of Vref, which keeps its static trip at 0.80 of the final amplitude or above at both temperature ends. The loops and their failures on the way are described in doc/failures.rst ("Amplitude control as two cascaded loops", "Reference string lifted to VDD in power-down", "Amplitude loop after the reference repair", "Amplitude error taken in current" and "Start-up maximum fixed against temperature").
 
